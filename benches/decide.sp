@@ -1,0 +1,35 @@
+* fukat decisions: 200 alternating 10 mV inputs through 5 kOhm at code 4
+.option num_threads=1
+.include netlist/fukat.spice
+
+* SUPPLY, ENABLES IN WAKE ORDER, STROBE
+Vanalog vdda 0 {vdd}
+Vref enable_ref 0 pwl(0 0 0.2u 0 0.201u {vdd})
+Vpre enable_pre 0 pwl(0 0 2.2u 0 2.201u {vdd})
+Vlat enable_lat 0 pwl(0 0 3.2u 0 3.201u {vdd})
+Rref enable_ref en_ref 1k
+Rpre enable_pre en_pre 1k
+Rlat enable_lat en_lat 1k
+Vstrobe strobe_source 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+Rstrobe strobe_source strobe 200
+Vtrim0 trim0 0 0
+Vtrim1 trim1 0 0
+Vtrim2 trim2 0 {vdd}
+Cdout dout 0 10f
+
+* TIA OUTPUT
+* A 1 from 5.0 us, decided at 5.5 us, then alternating each period.
+Vdifference difference 0 pulse(-10m 10m 5u 1n 1n 999n 2u)
+Bpositive tia_p 0 V=0.9+0.5*v(difference)
+Bnegative tia_n 0 V=0.9-0.5*v(difference)
+Rpositive tia_p inp 5k
+Rnegative tia_n inn 5k
+
+Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout fukat_core
+
+.control
+set num_threads=1
+tran 1n 205.4u 0 10n
+wrdata decide.txt v(strobe) v(dout)
+.endc
+.end

@@ -1,0 +1,35 @@
+#!/usr/bin/env python3
+"""Correct count and the slower polarity's valid time of the 200 alternating decisions."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fukat import decisions, patterns, waves  # noqa: E402
+
+
+def main():
+    vdd = waves.vdd()
+    wave = waves.read("decide.txt", ["strobe", "dout"])
+    time = wave["time"]
+    edges = [edge for edge in decisions.strobe_edges(time, wave["strobe"], vdd)
+             if edge > patterns.DECIDE_FIRST_EDGE - 0.25 * patterns.PERIOD][:patterns.DECIDE_COUNT]
+    if len(edges) != patterns.DECIDE_COUNT:
+        raise SystemExit(f"only {len(edges)} strobe edges in the decision window")
+    bits = [1 - index % 2 for index in range(len(edges))]
+    results = decisions.judge(time, wave["strobe"], wave["dout"], vdd, edges, bits, patterns.WINDOW)
+
+    print(f"correct = {sum(correct for correct, _ in results)}")
+    rises = [valid for (correct, valid), bit in zip(results, bits) if correct and bit]
+    falls = [valid for (correct, valid), bit in zip(results, bits) if correct and not bit]
+    if rises:
+        print(f"valid_rise_ns = {max(rises) * 1e9:.3f}")
+    if falls:
+        print(f"valid_fall_ns = {max(falls) * 1e9:.3f}")
+    if rises and falls:
+        print(f"valid_ns = {max(rises + falls) * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Wake time, first correct decision and the wake pattern from the macro bench's waveforms."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fukat import decisions, patterns, waves  # noqa: E402
+
+COLUMNS = ["strobe", "en", "ready", "dout", "en_ref", "en_pre", "en_lat", "vdd_ref", "vdd_pre", "vdd_lat"]
+
+
+def rail_off_maximum(time, rail, enable, vdd):
+    """Highest rail voltage while its enable is still low after power-up."""
+    rises = decisions.crossings(time, enable, 0.5 * vdd, True)
+    end = rises[0] if len(rises) else time[-1]
+    return float(np.max(rail[time < end]))
+
+
+def main():
+    vdd = waves.vdd()
+    wave = waves.read("macro.txt", COLUMNS)
+    time = wave["time"]
+
+    enable = decisions.crossings(time, wave["en"], 0.5 * vdd, True)
+    ready = decisions.crossings(time, wave["ready"], 0.5 * vdd, True)
+    edges = decisions.strobe_edges(time, wave["strobe"], vdd)
+    bits = patterns.wake_bits()
+    pattern_edges = [edge for edge in edges if edge > patterns.PATTERN_EDGE - 0.25 * patterns.PERIOD]
+    pattern_edges = pattern_edges[:len(bits)]
+    results = decisions.judge(time, wave["strobe"], wave["dout"], vdd, pattern_edges, bits, patterns.WINDOW)
+
+    print(f"pattern_correct = {sum(correct for correct, _ in results)}")
+    for rail in ("ref", "pre", "lat"):
+        peak = rail_off_maximum(time, wave[f"vdd_{rail}"], wave[f"en_{rail}"], vdd)
+        print(f"vdd_{rail}_off_v = {peak:.4f}")
+    if len(enable) == 0:
+        raise SystemExit("en never rose")
+    if len(ready):
+        print(f"ready_us = {(ready[0] - enable[0]) * 1e6:.3f}")
+    first = decisions.first_correct(time, wave["dout"], vdd, list(edges), pattern_edges, results, patterns.WINDOW)
+    if first is not None:
+        print(f"first_correct_us = {(first - enable[0]) * 1e6:.3f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+"""Zero-mismatch offset at all eight codes, the local steps and the preamp gain."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from fukat import kit, offset  # noqa: E402
+from fukat.core import Core, write_deck  # noqa: E402
+
+GAIN_STEP_V = 2e-3
+
+
+def preamp_gain(core, code, centre):
+    core.set_code(code)
+    outputs = []
+    for volts in (centre - GAIN_STEP_V, centre + GAIN_STEP_V):
+        core.session.command(f"alter vdifference dc = {volts:.9g}")
+        point = core.operating_point(["v(xcore.prep)", "v(xcore.pren)"])
+        outputs.append(point["v(xcore.prep)"] - point["v(xcore.pren)"])
+    return (outputs[1] - outputs[0]) / (2 * GAIN_STEP_V)
+
+
+def main():
+    run = kit.from_signoff()
+    deck = write_deck(run.folder / "span.sp", run)
+    core = Core(deck, run.vdd, run.folder / "ngspice.log")
+
+    offsets = [offset.bisect_offset(lambda volts: core.decide(code, volts)) for code in range(8)]
+    steps = offset.local_steps(offsets)
+
+    for code, value in enumerate(offsets):
+        print(f"offset_code{code}_mv = {value * 1e3:.3f}")
+    print(f"down_mv = {-offsets[0] * 1e3:.3f}")
+    print(f"up_mv = {offsets[7] * 1e3:.3f}")
+    print(f"step_max_mv = {max(steps) * 1e3:.3f}")
+    print(f"step_min_mv = {min(steps) * 1e3:.3f}")
+    for code in (0, 4, 7):
+        print(f"gain_code{code} = {preamp_gain(core, code, offsets[code]):.3f}")
+
+
+if __name__ == "__main__":
+    main()

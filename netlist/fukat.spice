@@ -1,0 +1,48 @@
+* fukat macro: analog core plus the wake sequencer.
+* The sequencer runs in Icarus through d_cosim. Each deck defines the model fukat_wake_cosim
+* with the compiled sequencer's path, because only the deck knows the project root.
+
+.include wires/fukat_header_wires.spice
+.include wires/fukat_bias_wires.spice
+.include wires/fukat_preamp_wires.spice
+.include wires/fukat_latch_wires.spice
+.include wires/fukat_srlatch_wires.spice
+
+.subckt fukat_core vdda vssa inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout
+
+* SWITCHED RAILS
+Xheader_ref vdda en_ref vdd_ref vssa fukat_header
+Xheader_pre vdda en_pre vdd_pre vssa fukat_header
+Xheader_lat vdda en_lat vdd_lat vssa fukat_header
+Xwires_ref vdda en_ref vdd_ref vssa fukat_header_wires
+Xwires_pre vdda en_pre vdd_pre vssa fukat_header_wires
+Xwires_lat vdda en_lat vdd_lat vssa fukat_header_wires
+
+* SIGNAL PATH
+Xbias vdda vdd_ref vssa en_ref nbias pbias fukat_bias
+Xpreamp vdda vdd_pre vssa en_pre inp inn prep pren nbias pbias trim0 trim1 trim2 fukat_preamp
+Xlatch vdda vdd_lat vssa en_lat strobe prep pren latp latn fukat_latch
+Xsrlatch vdda vdd_lat vssa en_lat latp latn dout fukat_srlatch
+
+Xwires_bias vdda vdd_ref vssa en_ref nbias pbias fukat_bias_wires
+Xwires_preamp vdda vdd_pre vssa en_pre inp inn prep pren nbias pbias trim0 trim1 trim2 fukat_preamp_wires
+Xwires_latch vdda vdd_lat vssa en_lat strobe prep pren latp latn fukat_latch_wires
+Xwires_srlatch vdda vdd_lat vssa en_lat latp latn dout fukat_srlatch_wires
+.ends
+
+.subckt fukat vdda vssa vddd vssd inp inn strobe en trim0 trim1 trim2 dout ready
+Xcore vdda vssa inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout fukat_core
+
+* WAKE SEQUENCER
+* The input bridge has one threshold: an unknown state between two would give Verilog a
+* second posedge on every strobe edge.
+.model fukat_wake_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model fukat_wake_out dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+Asample [strobe en] [strobe_digital en_digital] fukat_wake_in
+Asequencer [strobe_digital en_digital] [ref_digital pre_digital lat_digital ready_digital] fukat_wake_cosim
+Adrive [ref_digital pre_digital lat_digital ready_digital] [ref_cell pre_cell lat_cell ready_cell] fukat_wake_out
+Xbuffer_ref ref_cell en_ref vddd vssd fukat_buffer
+Xbuffer_pre pre_cell en_pre vddd vssd fukat_buffer
+Xbuffer_lat lat_cell en_lat vddd vssd fukat_buffer
+Xbuffer_ready ready_cell ready vddd vssd fukat_buffer
+.ends

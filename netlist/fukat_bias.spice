@@ -1,0 +1,34 @@
+.subckt fukat_bias vdda vdd_ref vssa en_ref nbias pbias
+
+* CORE
+* lvt at w/l = 40 keeps the pair in weak inversion, where the kit's body effect comes closest to UT*ln4
+XSMALL n1 n1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XLARGE1 pbias n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XLARGE2 pbias n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XLARGE3 pbias n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XLARGE4 pbias n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRSOURCE source vssa vssa sky130_fd_pr__res_high_po_0p35 l=180 $ 180 kOhm, 200 nA at tt
+* The mirror into the small device is 0.7 of the diode on purpose. The kit's subthreshold slope
+* exceeds its body effect, which would put the current 25% above UT*ln4/R at a 1:1 mirror.
+XMIRRORP n1 pbias vdd_ref vdda sky130_fd_pr__pfet_01v8 w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XDIODEP pbias pbias vdd_ref vdda sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pbias unit
+
+* OUTPUT
+XCOPYP nbias pbias vdd_ref vdda sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit copy
+XDIODEN nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the nbias unit
+
+* START-UP
+* kick is precharged from vdda while en_ref is low and pulls pbias down once en_ref rises.
+* The first current into nbias discharges it, so the start-up draws nothing while running.
+XKICK pbias kick arm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XARM arm en_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no path while held
+XSENSE kick nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPRESET kick en_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* POWER-DOWN
+XINVP enb en_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XINVN enb en_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHOLDP pbias en_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHOLDN nbias enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends

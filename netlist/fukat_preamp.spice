@@ -1,0 +1,169 @@
+.subckt fukat_preamp vdda vdd_pre vssa en_pre inp inn outp outn nbias pbias trim0 trim1 trim2
+
+* CAT SIZES
+* A narrow pfet at l=8 carries far more current per micron than the w=4 unit, so binary weights
+* come only from identical stacks. Each step is six step_width/8 devices in series (about 0.09 I_ref,
+* 48 um2 of gate for the code 3 to 4 step), and a finger of two or four steps repeats the stack.
+.param step_width=1.0
+.param main_width=7.6 ; main bleed about 320 nA at tt
+.param step_ad={0.29*step_width} step_pd={2*step_width+0.58}
+.param main_ad={0.29*main_width} main_pd={2*main_width+0.58}
+
+* TAIL
+XTAIL1 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; five reference units, 1.0 uA
+XTAIL2 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL3 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL4 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL5 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* INPUT PAIR
+XRDEGENP sourcep tail vssa sky130_fd_pr__res_high_po w=0.35 l=95 ; about 95 kOhm, sets the bleed leverage
+XRDEGENN sourcen tail vssa sky130_fd_pr__res_high_po w=0.35 l=95
+XINP outn inp sourcep vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion, regular vt keeps Vds at ss_cold
+XINN outp inn sourcen vssa sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* DIODE LOADS
+XDIODEP outp outp vdd_pre vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide for low Vsg at ss_cold
+XDIODEN outn outn vdd_pre vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* BLEED CAT ON OUTN, TRUE CODE
+XBLEEDN_MAIN outn pbias vdd_pre vdda sky130_fd_pr__pfet_01v8 w={main_width} l=8 ad={main_ad} as={main_ad} pd={main_pd} ps={main_pd} ; with 3.5 steps about 0.38 uA, leaving 0.11 uA for the diode
+
+* BLEED CAT ON OUTP, INVERTED CODE
+XBLEEDP_MAIN outp pbias vdd_pre vdda sky130_fd_pr__pfet_01v8 w={main_width} l=8 ad={main_ad} as={main_ad} pd={main_pd} ps={main_pd} ; same CAT as outn
+
+* CAT STACKS, TYPED OUT BY fukat_preamp_cat.py
+* outn, true code
+XBLEEDN_BIT0A1 bleedn0a_1 fingern0 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT0A2 bleedn0a_2 fingern0 bleedn0a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT0A3 bleedn0a_3 fingern0 bleedn0a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT0A4 bleedn0a_4 fingern0 bleedn0a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT0A5 bleedn0a_5 fingern0 bleedn0a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT0A6 outn fingern0 bleedn0a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+
+XBLEEDN_BIT1A1 bleedn1a_1 fingern1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1A2 bleedn1a_2 fingern1 bleedn1a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1A3 bleedn1a_3 fingern1 bleedn1a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1A4 bleedn1a_4 fingern1 bleedn1a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1A5 bleedn1a_5 fingern1 bleedn1a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1A6 outn fingern1 bleedn1a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1B1 bleedn1b_1 fingern1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1B2 bleedn1b_2 fingern1 bleedn1b_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1B3 bleedn1b_3 fingern1 bleedn1b_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1B4 bleedn1b_4 fingern1 bleedn1b_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1B5 bleedn1b_5 fingern1 bleedn1b_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1B6 outn fingern1 bleedn1b_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+
+XBLEEDN_BIT2A1 bleedn2a_1 fingern2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2A2 bleedn2a_2 fingern2 bleedn2a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2A3 bleedn2a_3 fingern2 bleedn2a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2A4 bleedn2a_4 fingern2 bleedn2a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2A5 bleedn2a_5 fingern2 bleedn2a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2A6 outn fingern2 bleedn2a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2B1 bleedn2b_1 fingern2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2B2 bleedn2b_2 fingern2 bleedn2b_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2B3 bleedn2b_3 fingern2 bleedn2b_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2B4 bleedn2b_4 fingern2 bleedn2b_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2B5 bleedn2b_5 fingern2 bleedn2b_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2B6 outn fingern2 bleedn2b_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2C1 bleedn2c_1 fingern2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2C2 bleedn2c_2 fingern2 bleedn2c_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2C3 bleedn2c_3 fingern2 bleedn2c_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2C4 bleedn2c_4 fingern2 bleedn2c_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2C5 bleedn2c_5 fingern2 bleedn2c_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2C6 outn fingern2 bleedn2c_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2D1 bleedn2d_1 fingern2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2D2 bleedn2d_2 fingern2 bleedn2d_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2D3 bleedn2d_3 fingern2 bleedn2d_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2D4 bleedn2d_4 fingern2 bleedn2d_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2D5 bleedn2d_5 fingern2 bleedn2d_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2D6 outn fingern2 bleedn2d_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+
+* outp, inverted code
+XBLEEDP_BIT0A1 bleedp0a_1 fingerp0 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT0A2 bleedp0a_2 fingerp0 bleedp0a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT0A3 bleedp0a_3 fingerp0 bleedp0a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT0A4 bleedp0a_4 fingerp0 bleedp0a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT0A5 bleedp0a_5 fingerp0 bleedp0a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT0A6 outp fingerp0 bleedp0a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+
+XBLEEDP_BIT1A1 bleedp1a_1 fingerp1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1A2 bleedp1a_2 fingerp1 bleedp1a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1A3 bleedp1a_3 fingerp1 bleedp1a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1A4 bleedp1a_4 fingerp1 bleedp1a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1A5 bleedp1a_5 fingerp1 bleedp1a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1A6 outp fingerp1 bleedp1a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1B1 bleedp1b_1 fingerp1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1B2 bleedp1b_2 fingerp1 bleedp1b_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1B3 bleedp1b_3 fingerp1 bleedp1b_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1B4 bleedp1b_4 fingerp1 bleedp1b_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1B5 bleedp1b_5 fingerp1 bleedp1b_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1B6 outp fingerp1 bleedp1b_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+
+XBLEEDP_BIT2A1 bleedp2a_1 fingerp2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2A2 bleedp2a_2 fingerp2 bleedp2a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2A3 bleedp2a_3 fingerp2 bleedp2a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2A4 bleedp2a_4 fingerp2 bleedp2a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2A5 bleedp2a_5 fingerp2 bleedp2a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2A6 outp fingerp2 bleedp2a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2B1 bleedp2b_1 fingerp2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2B2 bleedp2b_2 fingerp2 bleedp2b_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2B3 bleedp2b_3 fingerp2 bleedp2b_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2B4 bleedp2b_4 fingerp2 bleedp2b_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2B5 bleedp2b_5 fingerp2 bleedp2b_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2B6 outp fingerp2 bleedp2b_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2C1 bleedp2c_1 fingerp2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2C2 bleedp2c_2 fingerp2 bleedp2c_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2C3 bleedp2c_3 fingerp2 bleedp2c_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2C4 bleedp2c_4 fingerp2 bleedp2c_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2C5 bleedp2c_5 fingerp2 bleedp2c_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2C6 outp fingerp2 bleedp2c_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2D1 bleedp2d_1 fingerp2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2D2 bleedp2d_2 fingerp2 bleedp2d_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2D3 bleedp2d_3 fingerp2 bleedp2d_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2D4 bleedp2d_4 fingerp2 bleedp2d_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2D5 bleedp2d_5 fingerp2 bleedp2d_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2D6 outp fingerp2 bleedp2d_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+
+* END OF CAT STACKS
+
+* TRIM BIT INVERTERS
+* These sit on vdda, not vdd_pre. With vdd_pre still off and pbias already live, an inverter on
+* vdd_pre would hold both gates of a finger's pass gate and pull-up low, which opens a path from
+* pbias into the dead rail.
+XSW_INVN0 trim0_b trim0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static
+XSW_INVP0 trim0_b trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSW_INVN1 trim1_b trim1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSW_INVP1 trim1_b trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSW_INVN2 trim2_b trim2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSW_INVP2 trim2_b trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* FINGER SWITCHES, OUTN SIDE
+XSWN_PASSN0 fingern0 trim0 pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate nets only, minimum size
+XSWN_PASSP0 fingern0 trim0_b pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PULL0 fingern0 trim0 vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PASSN1 fingern1 trim1 pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PASSP1 fingern1 trim1_b pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PULL1 fingern1 trim1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PASSN2 fingern2 trim2 pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PASSP2 fingern2 trim2_b pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PULL2 fingern2 trim2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* FINGER SWITCHES, OUTP SIDE
+XSWP_PASSN0 fingerp0 trim0_b pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSP0 fingerp0 trim0 pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PULL0 fingerp0 trim0_b vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSN1 fingerp1 trim1_b pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSP1 fingerp1 trim1 pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PULL1 fingerp1 trim1_b vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSN2 fingerp2 trim2_b pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSP2 fingerp2 trim2 pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PULL2 fingerp2 trim2_b vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OFF-STATE CLAMP
+XSW_ENINVN enable_b en_pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, always on
+XSW_ENINVP enable_b en_pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHOLDP outp enable_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long to keep its leakage off the output
+XHOLDN outn enable_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Types out the step stacks of the preamp's two bleed CATs into fukat_preamp.spice.
+
+Each step is six step_width/8 pfets in series; bit k repeats the stack 2**k times. The lines
+between the CAT STACKS markers are replaced; everything else in the file is hand-written.
+"""
+
+import sys
+from pathlib import Path
+
+NETLIST = Path(__file__).with_name("fukat_preamp.spice")
+BEGIN = "* CAT STACKS, TYPED OUT BY fukat_preamp_cat.py"
+END = "* END OF CAT STACKS"
+DEPTH = 6
+DEVICE = ("sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} "
+          "pd={step_pd} ps={step_pd}")
+
+
+def stacks(side):
+    output = "outn" if side == "n" else "outp"
+    lines = []
+    for bit in range(3):
+        for copy in "ABCD"[:2 ** bit]:
+            stem = f"bleed{side}{bit}{copy.lower()}"
+            for level in range(1, DEPTH + 1):
+                drain = output if level == DEPTH else f"{stem}_{level}"
+                source = "vdd_pre" if level == 1 else f"{stem}_{level - 1}"
+                lines.append(f"XBLEED{side.upper()}_BIT{bit}{copy}{level} {drain} finger{side}{bit} {source} vdda "
+                             + DEVICE)
+        lines.append("")
+    return lines
+
+
+def section():
+    lines = [BEGIN]
+    for side, title in (("n", "outn, true code"), ("p", "outp, inverted code")):
+        lines += [f"* {title}"] + stacks(side)
+    return lines + [END]
+
+
+def render(text):
+    lines = text.splitlines()
+    if BEGIN not in lines or END not in lines:
+        raise SystemExit(f"{NETLIST.name} has no CAT STACKS markers")
+    start, stop = lines.index(BEGIN), lines.index(END)
+    return "\n".join(lines[:start] + section() + lines[stop + 1:]) + "\n"
+
+
+if __name__ == "__main__":
+    text = NETLIST.read_text()
+    updated = render(text)
+    if "--check" in sys.argv:
+        sys.exit(0 if updated == text else "fukat_preamp.spice differs from its typed-out CAT stacks")
+    NETLIST.write_text(updated)

@@ -1,0 +1,5 @@
+.subckt fukat_bias_wires vdda vdd_ref vssa en_ref nbias pbias
+Cen en_ref vssa 5f
+Cnbias nbias vssa 15f
+Cpbias pbias vssa 15f
+.ends

@@ -1,0 +1,36 @@
+// Wake sequencer that powers up the fukat analog domains in order on the strobe clock.
+`timescale 1ns / 1ps
+
+module fukat_wake (
+    input  logic strobe,
+    input  logic en,
+    output logic en_ref,
+    output logic en_pre,
+    output logic en_lat,
+    output logic ready
+);
+
+    logic sync_first;
+    logic settle;  // third edge: the reference has one more period to start
+
+    // SYNCHRONISER AND TIMELINE
+    // en is asynchronous, so it clears every stage at once and is released through two flops.
+    always_ff @(posedge strobe or negedge en) begin
+        if (!en) begin
+            sync_first <= 1'b0;
+            en_ref     <= 1'b0;
+            settle     <= 1'b0;
+            en_pre     <= 1'b0;
+            en_lat     <= 1'b0;
+            ready      <= 1'b0;
+        end else begin
+            sync_first <= 1'b1;
+            en_ref     <= sync_first;
+            settle     <= en_ref;
+            en_pre     <= settle;
+            en_lat     <= en_pre;
+            ready      <= en_lat;
+        end
+    end
+
+endmodule

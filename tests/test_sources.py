@@ -1,0 +1,39 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from fukat import netlist
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_cat_stacks_match_their_generator():
+    subprocess.run([sys.executable, str(ROOT / "netlist" / "fukat_preamp_cat.py"), "--check"], check=True)
+
+
+def test_every_pmos_well_on_vdda():
+    for path in (ROOT / "netlist").glob("fukat_*.spice"):
+        if path.name == "fukat_buffer.spice":
+            continue
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if fields and fields[0].upper().startswith("X") and len(fields) > 5 and "pfet" in fields[5]:
+                assert fields[4] == "vdda", f"{path.name}: {fields[0]} well on {fields[4]}"
+
+
+def test_no_multiplier_on_own_subcircuits():
+    for path in (ROOT / "netlist").glob("*.spice"):
+        for line in path.read_text().splitlines():
+            if line.upper().startswith("X") and " m=" in line.lower():
+                pytest.fail(f"{path.name}: m= on {line.split()[0]}")
+
+
+def test_every_mosfet_has_junction_areas():
+    for path in (ROOT / "netlist").glob("fukat_*.spice"):
+        text = netlist.resolve(path.read_text())
+        for line in text.splitlines():
+            if line.upper().startswith("X") and "fet_01v8" in line:
+                for key in ("ad=", "as=", "pd=", "ps="):
+                    assert key in line, f"{path.name}: {line.split()[0]} has no {key}"
