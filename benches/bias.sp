@@ -1,13 +1,13 @@
 fukat reference start-up, current and loop gain
 .include netlist/wires/fukat_bias_wires.spice
-.option num_threads=1
+.include netlist/wires/fukat_preamp_wires.spice
+.option num_threads=1 method=gear
 
 * SUPPLIES AND ENABLES
 Vref vdda_ref 0 {vdd}
 Vpre vdda_pre 0 {vdd}
 Ven enable 0 pwl(0 0 1u 0 1.001u {vdd})
 Vhold en_ref enable 0 $ raised to vdd for the operating point of the loop gain
-Vpreen en_pre 0 {vdd}
 
 * REFERENCE DOMAIN
 Xheader vdda_ref en_ref vdd_ref 0 fukat_header
@@ -16,21 +16,20 @@ Xbias vdda_ref vdd_ref 0 en_ref nbias pbias fukat_bias
 Xwires vdda_ref vdd_ref 0 en_ref nbias pbias fukat_bias_wires
 
 * PREAMP LOAD
+* The real preamp at trim code 4 loads pbias with its bleed CAT gates.
+Vpreen en_pre 0 {vdd}
+Vtrim2 trim2 0 {vdd}
+Vtrim1 trim1 0 0
+Vtrim0 trim0 0 0
+Vcm common 0 0.9
 Xpreheader vdda_pre en_pre vdd_pre 0 fukat_header
-Cpre vdd_pre 0 1p
-XBLEED1 bleed pbias vdd_pre vdda_pre sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBLEED2 bleed pbias vdd_pre vdda_pre sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBLEED3 bleed pbias vdd_pre vdda_pre sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBLEED4 bleed pbias vdd_pre vdda_pre sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Vbleed bleed 0 {vdd-1}
-* one PMOS unit, measured
+Xpreamp vdda_pre vdd_pre 0 en_pre common common outp outn nbias pbias trim0 trim1 trim2 fukat_preamp
+Xprewires vdda_pre vdd_pre 0 en_pre common common outp outn nbias pbias trim0 trim1 trim2 fukat_preamp_wires
+
+* MEASURED UNITS
 XUNIT unit pbias vdd_pre vdda_pre sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vunit unit 0 {vdd-1}
-XTAIL1 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAIL2 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAIL3 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAIL4 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XTAIL5 tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTAIL tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vtail tail 0 0.5
 
 * RESISTOR REPLICA
@@ -49,7 +48,7 @@ set num_threads=1
 
 * START-UP FROM ZERO
 tran 2n 21u 0 5n
-let itail = -i(vtail)/5
+let itail = -i(vtail)
 let ibleed = i(vunit)
 meas tran tail_final avg itail from=20u to=21u
 meas tran bleed_final avg ibleed from=20u to=21u

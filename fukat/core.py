@@ -93,7 +93,8 @@ class Core:
         volts = CHECK_V
         self.session.command(f"alter vcheck pwl = [ 0 {-volts} 0.6u {-volts} 0.601u {volts} 1.6u {volts} "
                              f"1.601u {-volts} ]")
-        wave = self.session.transient("0.5n", "2.45u", ["v(strobe)", "v(dout)", "i(vsupply)"])
+        # A fine maximum step, because the identification compares delays that differ by a few ps.
+        wave = self.session.transient("0.1n", "2.45u", ["v(strobe)", "v(dout)", "i(vsupply)"], "0.1n")
         self.session.command("alter vcheck pwl = [ 0 0 1 0 ]")
         time = wave["time"]
         edges = list(strobe_edges(time, wave["v(strobe)"], self.vdd)[:3])

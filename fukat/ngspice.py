@@ -81,7 +81,7 @@ class Session:
             raise SimulationError(f"no vector {name}")
         return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
 
-    def transient(self, step, stop, vectors):
+    def transient(self, step, stop, vectors, maximum=None):
         self.command("destroy all", check_errors=False)
-        self.command(f"tran {step} {stop}")
+        self.command(f"tran {step} {stop}" + (f" 0 {maximum}" if maximum else ""))
         return {name: self.vector(name) for name in ["time"] + list(vectors)}

@@ -3,11 +3,8 @@
 fixed-seed Monte Carlo run of the required adjustment. Writes cdi/sensitivity.csv and cdi/result.toml."""
 
 import argparse
-import concurrent.futures
 import datetime
 import json
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,10 +13,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from fukat import cdi, kit, netlist, offset  # noqa: E402
-from fukat.core import Core, write_deck  # noqa: E402
+from fukat import cdi, jobs, kit, netlist, offset  # noqa: E402
 
-BLOCKS = ["fukat_bias", "fukat_header", "fukat_preamp", "fukat_latch", "fukat_srlatch"]
 IDENTIFIED = ["fukat_preamp", "fukat_latch"]
 OFFSET_SCALE_V = 5e-3  # the specification's trimmed offset limit; the nominal offset is near zero
 PERFORMANCES = ["offset", "delay", "current"]
@@ -34,9 +29,7 @@ MINIMUM_WIDTH_UM = 0.42
 
 # WORKER
 def measure(folder, full):
-    run = kit.Run(folder / "header.spice", folder / "cells.spice", folder, "", 0.0, 0.0, None)
-    run.vdd = float(json.loads((folder / "job.json").read_text())["vdd"])
-    core = Core(write_deck(folder / "bench.sp", run), run.vdd, folder / "ngspice.log")
+    core = jobs.core_of(folder)
     result = {"offset": offset.bisect_offset(lambda volts: core.decide(4, volts))}
     correct, valid, current = core.check(4)
     if correct != 3:
@@ -48,35 +41,12 @@ def measure(folder, full):
     return result
 
 
-# JOBS
-def prepare(name, corner, texts, seed=None):
-    folder = BUILD / name
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    header = kit.write_header(folder / "header.spice", corner, seed)
-    (folder / "cells.spice").write_text("".join(texts[block] for block in BLOCKS))
-    (folder / "job.json").write_text(json.dumps({"vdd": header.vdd, "seed": seed}))
-    return folder
-
-
-def launch(folder, full=False):
-    command = [sys.executable, __file__, "--worker", str(folder)] + (["--full"] if full else [])
-    done = subprocess.run(command, capture_output=True, text=True, cwd=ROOT)
-    if done.returncode != 0:
-        raise RuntimeError(f"{folder.name} failed: {done.stderr.strip()[-400:]}")
-    return json.loads(done.stdout.strip().splitlines()[-1])
-
-
-def cat_widths(text):
-    """Nominal and step width of the CAT pair, read back from the preamp netlist."""
-    cats = {}
-    for name, group, _, width in netlist.transistors(text):
-        if group.startswith("XBLEED") and "_" in name:
-            cats.setdefault(group, {})[name.split("_", 1)[1].upper()] = width
-    if len(cats) != 2 or len({tuple(sorted(fingers.items())) for fingers in cats.values()}) != 1:
-        raise SystemExit(f"expected two equal CATs, found {cats}")
-    fingers = next(iter(cats.values()))
-    return fingers["MAIN"] + cdi.CAT_CENTRE * fingers["BIT0"], fingers["BIT0"]
+def cat_sizes(text):
+    """Main and step widths of the CAT pair, from the preamp's own parameters."""
+    values = netlist.parameters(text)
+    if "main_width" not in values or "step_width" not in values:
+        raise SystemExit("fukat_preamp.spice has no main_width or step_width parameter")
+    return values["main_width"], values["step_width"]
 
 
 def main():
@@ -86,12 +56,13 @@ def main():
     parser.add_argument("--samples", type=int, default=30)
     parser.add_argument("--worker")
     parser.add_argument("--full", action="store_true")
+    parser.add_argument("--reuse", action="store_true", help="keep finished jobs of an interrupted run")
     arguments = parser.parse_args()
     if arguments.worker:
         print(json.dumps(measure(Path(arguments.worker), arguments.full)))
         return
 
-    texts = {block: (ROOT / "netlist" / f"{block}.spice").read_text() for block in BLOCKS}
+    texts = jobs.block_texts()
     groups, skipped = [], []
     for block in IDENTIFIED:
         widths = {}
@@ -102,17 +73,17 @@ def main():
             target = skipped if min(sizes) * (1 - cdi.PERTURBATION) < MINIMUM_WIDTH_UM else groups
             target.append((block, group))
 
-    jobs = {"nominal": (prepare("nominal", arguments.corner, texts), True)}
+    work = {"nominal": (jobs.prepare(BUILD / "nominal", arguments.corner, texts, reuse=arguments.reuse), ["--full"])}
     for block, group in groups:
         for sign, factor in (("plus", 1 + cdi.PERTURBATION), ("minus", 1 - cdi.PERTURBATION)):
             changed = dict(texts, **{block: netlist.scale_group(texts[block], group, factor)})
-            jobs[f"{block}.{group}_{sign}"] = (prepare(f"{block}.{group}_{sign}", arguments.corner, changed), False)
+            name = f"{block}.{group}_{sign}"
+            work[name] = (jobs.prepare(BUILD / name, arguments.corner, changed, reuse=arguments.reuse), [])
     for seed in range(1, arguments.samples + 1):
-        jobs[f"sample_{seed}"] = (prepare(f"sample_{seed}", arguments.corner, texts, seed), False)
+        work[f"sample_{seed}"] = (jobs.prepare(BUILD / f"sample_{seed}", arguments.corner, texts, seed,
+                                               arguments.reuse), [])
 
-    with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
-        futures = {name: pool.submit(launch, folder, full) for name, (folder, full) in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    results = jobs.run_all(Path(__file__), work, arguments.jobs, arguments.reuse)
 
     # SENSITIVITY TABLE
     nominal = results["nominal"]
@@ -126,16 +97,19 @@ def main():
     picked = cdi.pick(names, table, PERFORMANCES.index("offset"))
 
     # CAT STEP FROM THE REQUIRED ADJUSTMENT
-    nominal_width, step_width = cat_widths(texts["fukat_preamp"])
+    # The CAT's step is a current, so the adjustment is taken in offset at the centre code 3.5 and
+    # the step is sized in offset, then read back as the stack width that gives it.
+    main_width, step_width = cat_sizes(texts["fukat_preamp"])
     step_v = (nominal["offset7"] - nominal["offset0"]) / 7
-    volts_per_um = step_v / step_width
-    centred = np.array([results[f"sample_{seed}"]["offset"] for seed in range(1, arguments.samples + 1)]) - step_v / 2
-    adjustment_um = -centred / volts_per_um
-    window_um = tuple(limit * (kit.CORNERS[arguments.corner].temp + 273.15) / 300.15 / volts_per_um
-                      for limit in STEP_WINDOW_V)
-    step_um, wanted_um = cdi.step_from_adjustment(adjustment_um, COVERAGE_SIGMA, *window_um)
-    step_um = round(step_um, 2)
-    main_um, finger_um = cdi.cat_widths(nominal_width, step_um)
+    seeds = range(1, arguments.samples + 1)
+    code4 = np.array([results[f"sample_{seed}"]["offset"] for seed in seeds])
+    adjustment_v = -(code4 - step_v / 2)
+    scale_t = (kit.CORNERS[arguments.corner].temp + 273.15) / 300.15
+    window_v = (STEP_WINDOW_V[0] * scale_t, STEP_WINDOW_V[1] * scale_t)
+    target_v, wanted_v = cdi.step_from_adjustment(adjustment_v, COVERAGE_SIGMA, *window_v)
+    # The budget window sets the step and the Monte Carlo run sets its floor, so the netlist's
+    # step agrees when it lies in the window and covers the required adjustment.
+    agrees = window_v[0] <= step_v <= window_v[1] and wanted_v <= step_v
 
     OUTPUT.mkdir(exist_ok=True)
     stamp = (f"Generated by scripts/cdi.py (make cdi) at corner {arguments.corner}, {len(groups)} device groups, "
@@ -162,18 +136,18 @@ current_ua = {nominal['current'] * 1e6:.4f}
 
 [monte_carlo]
 samples = {arguments.samples}
-offset_code4_mean_mv = {np.mean(centred + step_v / 2) * 1e3:.3f}
-offset_code4_sigma_mv = {np.std(centred, ddof=1) * 1e3:.3f}
-adjustment_sigma_um = {np.std(adjustment_um, ddof=1):.4f}
-step_wanted_um = {wanted_um:.4f}
-step_window_um = [{window_um[0]:.4f}, {window_um[1]:.4f}]
+offset_code4_mean_mv = {code4.mean() * 1e3:.3f}
+offset_code4_sigma_mv = {code4.std(ddof=1) * 1e3:.3f}
+adjustment_sigma_mv = {adjustment_v.std(ddof=1) * 1e3:.3f}
+step_wanted_mv = {wanted_v * 1e3:.3f}
+step_window_mv = [{window_v[0] * 1e3:.3f}, {window_v[1] * 1e3:.3f}]
+step_target_mv = {target_v * 1e3:.3f}
 
 [cat]
-nominal_um = {nominal_width:.4g}
-step_um = {step_um:.2f}
-main_um = {main_um:.4f}
-fingers_um = [{', '.join(f'{width:.2f}' for width in finger_um)}]
-step_mv_at_netlist = {step_v * 1e3:.3f}
+step_measured_mv = {step_v * 1e3:.3f}
+netlist_agrees = {str(agrees).lower()}
+main_width = {main_width:g}
+step_width = {step_width:g}
 """
     (OUTPUT / "result.toml").write_text(summary)
     print(summary)

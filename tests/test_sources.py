@@ -37,3 +37,15 @@ def test_every_mosfet_has_junction_areas():
             if line.upper().startswith("X") and "fet_01v8" in line:
                 for key in ("ad=", "as=", "pd=", "ps="):
                     assert key in line, f"{path.name}: {line.split()[0]} has no {key}"
+
+
+def test_identification_pick_and_cat_sizes_agree_with_the_netlist():
+    import tomllib
+    result = tomllib.loads((ROOT / "cdi" / "result.toml").read_text())
+    sizes = netlist.parameters((ROOT / "netlist" / "fukat_preamp.spice").read_text())
+    assert result["pick"].startswith("fukat_preamp.XBLEED")
+    assert result["cat"]["netlist_agrees"] is True
+    assert result["cat"]["main_width"] == pytest.approx(sizes["main_width"])
+    assert result["cat"]["step_width"] == pytest.approx(sizes["step_width"])
+    table = (ROOT / "cdi" / "sensitivity.csv").read_text()
+    assert result["pick"].split(".")[1] + ",fukat_preamp," in table

@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each design failure met while building the first whole circuit, with its cause and fix. All
+figures are from schematic simulations in ngspice 45 with the SKY130 models.
+
+Reference
+---------
+
+* **Current 25 to 31% above UT·ln4/R.** The first core (nfet_01v8 w=8 l=2) gave 253 nA against
+  199 nA at tt. The kit's subthreshold slope factor exceeds 1 + dVth/dVsb, so the source resistor
+  sees more than UT·ln4. Drain-induced barrier lowering was checked and accounts for about 1%.
+  We moved the core to nfet_01v8_lvt w=40 l=1 and set the mirror into the small device to 0.7 of
+  the diode. The current per unit is now 1.06, 0.99 and 1.11 times UT·ln4/R at tt, ss_cold and
+  ff_hot.
+* **Slow first start-up.** Injecting into the small device's gate pushed pbias above vdda through
+  the large devices' gate-drain capacitance, and pbias then discharged only through the resistor
+  (6 us at tt). The start-up now pulls pbias down directly, armed by en_ref so it never fights
+  the power-down hold, and a node precharged from vdda turns it off once nbias rises.
+* **A charge-transfer kick** (pbias to nbias) released too early and left the core in the zero
+  state at tt. It was dropped.
+* **Start-up time above 2 us.** pbias carries the preamp's bleed sources, about 460 um2 of
+  long pfet gate, and is driven by the reference's own diode at about 200 nA inside a positive
+  loop of gain 0.4. With the real preamp as the load, the start-up takes 8.4, 9.6 and 7.3 us at
+  tt, ss_cold and ff_hot (attempt 1, bias bench with the gear method).
+* **Attempt 2 at the start-up.** A switched 15-times copy of the core, released by a timer,
+  landed within 2% in about 2.3 us while boosted, but its release step of 2 to 3% alone pushed
+  the settling past 2 us at tt and ss_cold, and it drew 6 to 15 uA while boosting. It was not
+  installed. The loop has two slow nodes, pbias and the small device's gate, and tau = C/gm is
+  capped by the static current, so a buffer or a diode outside the loop does not escape it
+  within the power budget. The row stays open.
+* **Current creep in the bias bench.** With the default trapezoidal method, a lone long-channel
+  device on ideal sources showed its current creeping 3 to 10% over several microseconds after
+  a gate step. The bias bench uses the gear method, under which the current is flat.
+
+Preamp and CAT
+--------------
+
+* **Bleed current not proportional to width.** At l=8 the pfet_01v8 model's current is affine in
+  width (about 32 nA + 37.5 nA/um above w=7 and 80 nA + 31 nA/um for w=1 to 5), so a w=8 bleed
+  carries 332 nA instead of two units' 400 nA, and a w=0.42 finger carries 86 nA whatever its
+  gate. Binary fingers of one, two and four times a narrow width therefore cannot make a 7 mV
+  step. Each step is now a stack of six w=1 l=8 devices in series (17.7 nA), and bits 1 and 2
+  repeat the stack two and four times, so the weights are binary by construction. The main
+  device is sized for current (w=7.6), because W_main = W_nom − 3.5·W_step does not hold in this
+  kit.
+* **Bleed outranked only narrowly.** With a 70 kOhm degeneration resistor the ±5% width run
+  showed the bleed CAT at only 1.02 times the input pair, because a 5% width change moves the
+  bleed current by only about 70% of 5%. The main device moved into the w ≥ 7 range, the step
+  current fell to 17.7 nA and the resistors rose to 95 kOhm. The ratio is now 1.38 to 1.43.
+* **Sneak path into the dead rail.** Trim-bit inverters on vdd_pre would hold a finger's pass
+  gate and pull-up on together while vdd_pre is off and pbias is already live, because en_ref
+  comes two strobe periods before en_pre. The inverters sit on vdda.
+* **Code 3 to 4 step spread over the whole chain.** The preamp alone, with ideal reference
+  currents, gave 0.49 mV at 3 sigma over 100 samples. With the real reference, the tail mirror
+  and the latch in the loop, `make step-spread` gives 1.40 mV at 3 sigma (mean 7.26 mV), against
+  0.9 mV in the budget. Mismatch of the reference and the mirrors scales the step itself, which
+  the block run did not see. This stays open.
+
+StrongARM and SR latch
+----------------------
+
+* **116 ns decisions.** The first cut had an l=0.5 input pair in weak inversion and stacked
+  cross-coupled pfets fighting their body effect (wells on vdda). We use an l=0.2 pair (w=24,
+  sized for offset) and l=0.25 cross-coupled pfets.
+* **lvt cross-coupled pfets leaked 270 nA at ff_hot.** Back to pfet_01v8, and the tail switch
+  moved from l=0.15 to l=0.25 (32 nA off at ff_hot at l=0.15).
+* **Width run aborted on the reset devices.** A 5% cut of a w=0.42 device has no model. Every
+  latch device that carries signal is at w ≥ 0.5.
+* **Model bin edge.** The cross-coupled pfets at w=1.0 sat on a bin edge, so both signs of the
+  width change moved the offset the same way. They are at w=1.3.
+* **Metastable SR latch after the operating point.** A clear device resets the state while
+  en_lat is low, so the first decision after wake starts from zero.
+* **Decision time falls off at a high input common mode.** The pair needs the preamp's output at
+  least about 0.9 V below vdd (0.95 V at ss_cold). The preamp's pfet_01v8 diodes sit 0.87 to
+  1.01 V below it, so the preamp uses no lvt loads.
+
+Wake sequencer and benches
+--------------------------
+
+* **Two strobe edges per edge.** With separate low and high thresholds, the input bridge to the
+  sequencer passes through the unknown state, which Verilog counts as a second posedge, so every
+  stage advanced twice. The bridge has one threshold at vdd/2.
+* **Figures not read.** The sign-off tool reads `name = number` without the bench's prefix.
+* **Parameters in .control.** `{vdd}` cannot be used inside .control; the power bench measures
+  the supply level with meas instead.
+* **Last decision judged against the next one.** The decide bench ran past its 200th decision,
+  and the check saw the 201st edge's change as a late error. The run now stops before that edge,
+  and the check bounds the last bit by one strobe period.

@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+specification and the plan alone, and later by a second reading of the plan. Each finding that
+held is listed below with the test or run that covers it. "Met" refers to the typical-corner
+schematic runs of the first whole circuit (the README names them); the corners come with the
+next round of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Met
+   * - R1
+     - A CAT on a device that carries the signal gives an offset logarithmic in code, so the span
+       rows and the trimmed offset cannot both hold.
+     - high
+     - Trim a current. The CAT is a pfet bleed source beside each diode load, referred to the
+       input through the degenerated pair.
+     - span bench (all eight codes, local steps), trim bench, identification table
+     - yes (tt)
+   * - R2
+     - A model that reads the per-code offsets back matches by construction, and a ±40 mV
+       bisection returned a clipped figure.
+     - high
+     - The offset bisection spans ±80 mV in eleven decisions, decides both ends first and gives
+       no figure unless they differ. The model uses the CAT's binary weights as designed.
+     - tests/test_offset.py; model row
+     - bisection yes, model not built
+   * - R3
+     - A start-up that never turns off still settles to its own final value, so the start-up row
+       passes.
+     - high
+     - start_us is printed only when the settled current lies within 20% of UT·ln4/R at that
+       corner, with current_na beside it.
+     - bias bench; fault startup_gate
+     - check yes, row missed (5.4 us), fault not built
+   * - R4
+     - dout is low until the latch is enabled, so a pattern opening with a 0 passes with no
+       decision made.
+     - medium
+     - The pattern opens with a 1, and the first correct decision is the first rise of dout
+       within 20 ns of a strobe edge with every later bit correct.
+     - macro bench; tests/test_decisions.py (a dout that never rises gives no figure)
+     - yes (tt)
+   * - R5
+     - The span budget leaves out systematic and extraction offset.
+     - medium
+     - Span target 22 mV at ss_cold.
+     - span rows
+     - yes at tt (25.7 mV)
+   * - R6
+     - Small calibration devices make the code 3 to 4 step mismatch eat the residual margin.
+     - medium
+     - Steps are long-channel stacks, 3 sigma of that step at most 0.9 mV.
+     - make step-spread (100 samples); span bench's local steps
+     - 0.49 mV 3 sigma in the block run at tt
+   * - R7
+     - With the bulks on vssa the reference gives about 150 nA, not 200 nA.
+     - medium
+     - R of about 180 kOhm, currents from UT·ln4/R.
+     - bias bench (current_na)
+     - yes (210 nA at tt)
+   * - R8
+     - Code 4 sits half a step above the nominal, so the worse polarity of ±10 mV gets only about
+       5 mV.
+     - medium
+     - Delay reported on the worse polarity.
+     - decide bench (valid_rise_ns, valid_fall_ns, valid_ns)
+     - yes (tt)
+   * - R9
+     - A switch pfet with its well on a virtual rail forward-biases during wake.
+     - medium
+     - Every well on vdda. Every net that leaves a domain is held from vdda while it is off.
+     - tests/test_sources.py; macro bench prints each rail's highest voltage while its enable is
+       low (project rows rail_ref_off, rail_pre_off, rail_lat_off)
+     - yes (tt, below 3 mV)
+   * - R10
+     - A preamp gain of 4 is out of reach with the degenerated pair.
+     - high
+     - Gain 2 to 3 from bleeds carrying most of the branch current, the latch pair sized for
+       offset, and the bleed sized to outrank the latch pair in the identification.
+     - identification table; decide bench; span bench (gain)
+     - yes at tt (gain 2.4)
+   * - R11
+     - Trimming one bleed alone makes the gain depend on the code.
+     - high
+     - The partner bleed is the same CAT on the inverted code.
+     - span bench (gain at codes 0, 4 and 7; local steps)
+     - yes at tt (2.37, 2.38, 2.37)
+   * - R12
+     - No residual margin left at ff_hot.
+     - medium
+     - Dither b = 3.9 mV × T/300 K.
+     - trim bench; tests/test_offset.py
+     - yes at tt
+   * - S1
+     - A few millivolts of mirror mismatch between the tail and the bleeds starves the diode
+       loads, and no row sees it.
+     - medium
+     - Tail and bleeds are long-channel mirrors (nfet l=16, pfet l=8). The trim bench also takes
+       a 0, a 1 and a 0 at ±10 mV on every mismatch sample at the picked code.
+     - project rows trim_sample_decisions and trim_sample_delay; preamp block run of the diode
+       current (3 sigma 24% at tt, 100 samples)
+     - yes (tt)
+   * - S2
+     - The search needs +b between inp and inn, which the macro's user cannot apply, so the trim
+       row passes only with a bench-made input.
+     - medium
+     - Open. A half-step bleed device switched in by a calibration pin during the search would
+       let it work at zero input; it changes the macro's pins.
+     - pending item trim-search-input
+     - no

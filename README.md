@@ -1,0 +1,86 @@
+# fukat
+
+fukat is a power-gated clocked comparator macro on SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 70 C).
+While an optical link sleeps, it slices the TIA's differential output on each rising edge of a
+1 MHz strobe so that the far end's wake pattern can be caught. Its analog blocks draw under 5 uW,
+and a configurable analogue transistor (CAT) in the preamplifier trims the input offset to within
+5 mV. The CAT is a pair of bleed current sources beside the preamp's diode loads, picked by
+critical device identification, so each code step is a current and the offset moves linearly
+with the code.
+
+```
+            vdda ──┬───────────────┬───────────────┬───────────────┐
+                [header]        [header]        [header]           │
+                vdd_ref         vdd_pre         vdd_lat            │
+                   │               │               │               │
+               ┌───┴────┐ nbias ┌──┴──────┐ prep ┌─┴──────────┐ ┌──┴──────┐
+ inp ─ 5k ───► │  beta  │──────►│ preamp  │─────►│ StrongARM  │►│ NOR SR  │──► dout
+ inn ─ 5k ───► │ multi- │ pbias │ NMOS    │ pren │ PMOS input │►│ latch   │
+               │ plier  │──────►│ pair,   │─────►│ pair       │ │ + buffer│
+               └────────┘       │ CAT     │      └─────▲──────┘ └─────────┘
+                                └───▲─────┘          strobe
+                                 trim[2:0]
+ strobe ──►┌──────────────────┐ en_ref, en_pre, en_lat
+ en ──────►│ wake sequencer   │─────────────────────────────────────────► ready
+           └──────────────────┘
+```
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdda, vssa | supply | analog blocks |
+| vddd, vssd | supply | wake sequencer, same voltage as vdda |
+| inp, inn | input | TIA output, 0.9 V common mode, source impedance up to 5 kOhm |
+| strobe | input | 1 MHz decision clock, decides on the rising edge, stopped in power-down |
+| en | input | wake request, asynchronous; low is power-down |
+| trim0, trim1, trim2 | input | CAT code, static while ready is high; a higher code raises the offset |
+| dout | output | 1 when inp − inn exceeds the offset, valid within 20 ns of the strobe's rising edge |
+| ready | output | decisions are valid from the next rising strobe edge |
+
+After en rises, the sequencer raises en_ref on the second rising strobe edge, en_pre on the fourth,
+en_lat on the fifth and ready on the sixth. The code is found by a three-step binary search from
+code 4, each decision taken with a differential input of 3.9 mV × T/300 K, so that the search
+rounds to the nearest code.
+
+## Results
+
+First whole circuit, every block on transistors (schematic with estimated wire loads, no
+layout yet). Figures from `signoff sim signoff/fukat.toml BENCH --corner tt` runs of the committed
+netlists; the corner figures come from the last whole `signoff run`.
+
+RESULTS_TABLE
+
+Rows still open, with the figure reached, are listed in `signoff/pending`, which CI prints.
+
+## Running
+
+On a machine with the tools below:
+
+```
+make wake      # the whole macro waking from zero and slicing the wake pattern at tt
+make check     # the unit tests, then `signoff run signoff/fukat.toml`, whole
+```
+
+`make cdi` runs the critical device identification and writes `cdi/sensitivity.csv` and
+`cdi/result.toml`. `make step-spread` runs the 100-sample spread of the code 3 to 4 step and writes
+`cdi/step_spread.toml`.
+
+The project needs ngspice 45 with its shared library and the d_cosim bridge to Icarus
+(`ivlng.so`), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy and
+pytest, and `signoff`, the sign-off tool that judges every row of the specification. Only a run
+whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
+is on the pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| netlist/ | one hand-written SPICE subcircuit per block, the macro `fukat.spice`, estimated wire loads in `wires/` |
+| rtl/ | the wake sequencer in SystemVerilog |
+| benches/ | ngspice decks and the Python command benches (trim, span) with their post scripts |
+| fukat/ | measurement code: offset bisection and code search, decision checks, identification arithmetic |
+| scripts/ | `make cdi` and `make step-spread` |
+| cdi/ | generated identification table, pick and step spread |
+| signoff/ | the locked limits, the configuration and the pending list |
+| doc/ | design review and design notes |
