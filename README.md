@@ -46,10 +46,36 @@ rounds to the nearest code.
 ## Results
 
 First whole circuit, every block on transistors (schematic with estimated wire loads, no
-layout yet). Figures from `signoff sim signoff/fukat.toml BENCH --corner tt` runs of the committed
-netlists; the corner figures come from the last whole `signoff run`.
+layout yet).
 
-RESULTS_TABLE
+Runs behind the figures, all on the schematic netlists of this commit, 2026-12-24:
+**A** is the whole `signoff run signoff/fukat.toml` (tt, ss_cold, ff_hot), **B** is
+`make trim-corners`, **C** is `make cdi` and **D** is `make step-spread`.
+
+| figure | limit | tt | worst of ss_cold, ff_hot | run | met |
+|---|---|---|---|---|---|
+| offset after the best code, 20 mismatch samples | ±5 mV | −3.16 to 3.40 mV | −3.71 to 4.26 mV (ff_hot) | A at tt, B | yes |
+| untrimmed offset sigma at code 4 | printed | 2.17 mV | 2.18 mV (ff_hot) | A at tt, B | printed |
+| CAT span, codes 0 and 7 (zero mismatch) | ≥ 20 mV each way | 25.7 mV | 22.6 mV (ss_cold) | A | yes, schematic only |
+| offset step between codes | 5.5 to 8.5 mV | 7.27 to 7.42 mV | 6.4 to 8.6 mV | A | no (8.6 mV at ff_hot) |
+| preamp gain at codes 0, 4, 7 | 2 to 3, constant | 2.37, 2.38, 2.37 | printed by the span bench | A | yes |
+| decision time, 10 mV through 5 kOhm, worse polarity | ≤ 20 ns | 4.4 ns | 7.0 ns (ss_cold) | A | yes, schematic only |
+| correct decisions of 200 alternating | 200 | 200 | 200 | A | yes, schematic only |
+| wake pattern bits correct, whole macro | 32 | 32 | 32 | A | yes |
+| en to ready | ≤ 10 us | 5.30 us | 5.30 us | A | yes |
+| en to first correct decision | ≤ 10 us | 6.30 us | 6.31 us (ss_cold) | A | yes |
+| active power, analog supply, 1 MHz | ≤ 5 uW | 2.70 uW | tt only | A | yes |
+| power-down current, ff_hot | ≤ 100 nA | | 2.4 nA | A | yes |
+| reference start-up to 2% | ≤ 2 us | 8.4 us | 9.6 us (ss_cold) | A | no |
+| reference loop gain | ≤ 0.8 | 0.41 | 0.43 (ss_cold) | A | yes |
+| virtual rails while off | ≤ 0.1 V | 2.8 mV | 3.2 mV (ff_hot) | A | yes |
+| decisions at ±10 mV on every trim sample | 3 of 3, ≤ 20 ns | 3, 3.2 ns | 3, 5.0 ns (ss_cold) | A at tt, B | yes |
+| code 3 to 4 step spread, 100 samples | ≤ 0.9 mV at 3 sigma | 1.40 mV | not run | D | no |
+| model against transistors, noise estimate, sequencer bench, reset test, flow | | | | | not built |
+
+Critical device identification (run C, tt) picks the outn-side bleed CAT: its weighted offset
+sensitivity is 0.66 against 0.49 for the strongest input-pair device and 0.13 for the strongest
+latch device, with delay and current weights under 0.1. The table is in `cdi/sensitivity.csv`.
 
 Rows still open, with the figure reached, are listed in `signoff/pending`, which CI prints.
 
