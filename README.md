@@ -58,7 +58,7 @@ Runs behind the figures, all on the schematic netlists of this commit, 2026-12-2
 | untrimmed offset sigma at code 4 | printed | 2.17 mV | 2.18 mV (ff_hot) | A at tt, B | printed |
 | CAT span, codes 0 and 7 (zero mismatch) | ≥ 20 mV each way | 25.7 mV | 22.6 mV (ss_cold) | A | yes, schematic only |
 | offset step between codes | 5.5 to 8.5 mV | 7.27 to 7.42 mV | 6.4 to 8.6 mV | A | no (8.6 mV at ff_hot) |
-| preamp gain at codes 0, 4, 7 | 2 to 3, constant | 2.37, 2.38, 2.37 | printed by the span bench | A | yes |
+| preamp gain at codes 0, 4, 7 | 2 to 3, constant | 2.37, 2.38, 2.37 | 2.36, 2.38, 2.36 (ss_cold) | A | yes |
 | decision time, 10 mV through 5 kOhm, worse polarity | ≤ 20 ns | 4.4 ns | 7.0 ns (ss_cold) | A | yes, schematic only |
 | correct decisions of 200 alternating | 200 | 200 | 200 | A | yes, schematic only |
 | wake pattern bits correct, whole macro | 32 | 32 | 32 | A | yes |
