@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Correct count and the slower polarity's valid time of the 200 alternating decisions."""
-
 import sys
 from pathlib import Path
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Wake time, first correct decision and the wake pattern from the macro bench's waveforms."""
-
 import sys
 from pathlib import Path
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Zero-mismatch offset at all eight codes, the local steps and the preamp gain."""
-
 import sys
 from pathlib import Path
 

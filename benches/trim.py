@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Three-step code search on one mismatch sample, then the offset at the picked code and at code 4."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""The analog core in one ngspice session, deciding at a given code and input."""
-
 from pathlib import Path
 
 import numpy as np

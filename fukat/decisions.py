@@ -1,5 +1,3 @@
-"""Decisions read from transient waveforms: crossings, validity and pattern checks."""
-
 import numpy as np
 
 from .offset import MeasurementError

@@ -1,5 +1,3 @@
-"""Make targets that run many independent circuits: one folder and one process per circuit."""
-
 import concurrent.futures
 import json
 import shutil

@@ -1,5 +1,3 @@
-"""Corner settings and the sign-off tool's environment for command benches."""
-
 import os
 from dataclasses import dataclass
 from pathlib import Path

@@ -1,5 +1,3 @@
-"""Transistor lines of a block netlist, and copies with one device group's width scaled."""
-
 import ast
 import operator
 import re

@@ -1,5 +1,3 @@
-"""ngspice session through its shared library, for benches that decide adaptively."""
-
 import ctypes
 import os
 import re

@@ -1,5 +1,3 @@
-"""Offset bisection and the three-step binary code search."""
-
 WINDOW_V = 0.080
 BISECTION_DECISIONS = 11
 CODE_BITS = (4, 2, 1)

@@ -1,8 +1,3 @@
-"""Bench stimulus timing shared by the decks and their post scripts.
-
-Run as a script, it types out the differential PWL of the macro bench's wake pattern.
-"""
-
 import sys
 
 WAKE_PATTERN = 0xB2E5C96B  # 32 bits, sent MSB first, opening with a 1

@@ -1,5 +1,3 @@
-"""Reading the columns that a deck's wrdata wrote."""
-
 import os
 from pathlib import Path
 

@@ -1,7 +1,3 @@
-* fukat macro: analog core plus the wake sequencer.
-* The sequencer runs in Icarus through d_cosim. Each deck defines the model fukat_wake_cosim
-* with the compiled sequencer's path, because only the deck knows the project root.
-
 .include wires/fukat_header_wires.spice
 .include wires/fukat_bias_wires.spice
 .include wires/fukat_preamp_wires.spice
@@ -34,6 +30,8 @@ Xwires_srlatch vdda vdd_lat vssa en_lat latp latn dout fukat_srlatch_wires
 Xcore vdda vssa inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout fukat_core
 
 * WAKE SEQUENCER
+* The sequencer runs in Icarus through d_cosim. Each deck defines the model fukat_wake_cosim
+* with the compiled sequencer's path, because only the deck knows the project root.
 * The input bridge has one threshold: an unknown state between two would give Verilog a
 * second posedge on every strobe edge.
 .model fukat_wake_in adc_bridge(in_low={vdd/2} in_high={vdd/2})

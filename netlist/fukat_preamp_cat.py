@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""Types out the step stacks of the preamp's two bleed CATs into fukat_preamp.spice.
-
-Each step is six step_width/8 pfets in series; bit k repeats the stack 2**k times. The lines
-between the CAT STACKS markers are replaced; everything else in the file is hand-written.
-"""
-
 import sys
 from pathlib import Path
 

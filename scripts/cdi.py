@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Critical device identification over the preamp and the latch, and the CAT step from a
-fixed-seed Monte Carlo run of the required adjustment. Writes cdi/sensitivity.csv and cdi/result.toml."""
-
 import argparse
 import datetime
 import json

@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Spread of the code 3 to 4 offset step over fixed-seed mismatch samples, where the four-step
-stacks replace the one- and two-step stacks on each side. Writes cdi/step_spread.toml."""
-
 import argparse
 import datetime
 import json
