@@ -57,6 +57,13 @@ Preamp and CAT
   0.9 mV in the budget. Mismatch of the reference and the mirrors scales the step itself, which
   the block run did not see. This stays open.
 
+* **Step too large at ff_hot.** The largest step between codes is 8.59 mV at ff_hot against
+  6.48 mV at ss_cold, a ratio of 1.33 where the temperature alone gives 1.26. The reference
+  current sits at 0.99 of UT·ln4/R at ss_cold and 1.11 at ff_hot, and the step follows it. A
+  trial with the degeneration at 93 kOhm gave 8.52 mV at ff_hot and a span of 22.4 mV at
+  ss_cold, so the step cannot shrink further without taking the ss_cold span below its 22.3 mV
+  budget. The project row for the largest step stays open; the trimmed offset holds at ff_hot.
+
 StrongARM and SR latch
 ----------------------
 

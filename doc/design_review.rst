@@ -3,9 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 specification and the plan alone, and later by a second reading of the plan. Each finding that
-held is listed below with the test or run that covers it. "Met" refers to the typical-corner
-schematic runs of the first whole circuit (the README names them); the corners come with the
-next round of work.
+held is listed below with the test or run that covers it. "Met" refers to the schematic runs of
+the first whole circuit that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +23,7 @@ next round of work.
      - Trim a current. The CAT is a pfet bleed source beside each diode load, referred to the
        input through the degenerated pair.
      - span bench (all eight codes, local steps), trim bench, identification table
-     - yes (tt)
+     - yes (trim at all three corners)
    * - R2
      - A model that reads the per-code offsets back matches by construction, and a ±40 mV
        bisection returned a clipped figure.
@@ -40,7 +39,7 @@ next round of work.
      - start_us is printed only when the settled current lies within 20% of UT·ln4/R at that
        corner, with current_na beside it.
      - bias bench; fault startup_gate
-     - check yes, row missed (5.4 us), fault not built
+     - check yes, row missed (8.4 us at tt), fault not built
    * - R4
      - dout is low until the latch is enabled, so a pattern opening with a 0 passes with no
        decision made.
@@ -54,13 +53,13 @@ next round of work.
      - medium
      - Span target 22 mV at ss_cold.
      - span rows
-     - yes at tt (25.7 mV)
+     - yes, 22.6 mV at ss_cold on the schematic
    * - R6
      - Small calibration devices make the code 3 to 4 step mismatch eat the residual margin.
      - medium
      - Steps are long-channel stacks, 3 sigma of that step at most 0.9 mV.
      - make step-spread (100 samples); span bench's local steps
-     - 0.49 mV 3 sigma in the block run at tt
+     - no, 1.40 mV at 3 sigma over the whole chain at tt (0.49 mV for the preamp alone)
    * - R7
      - With the bulks on vssa the reference gives about 150 nA, not 200 nA.
      - medium
@@ -99,7 +98,7 @@ next round of work.
      - medium
      - Dither b = 3.9 mV × T/300 K.
      - trim bench; tests/test_offset.py
-     - yes at tt
+     - yes (−3.71 to 4.26 mV at ff_hot)
    * - S1
      - A few millivolts of mirror mismatch between the tail and the bleeds starves the diode
        loads, and no row sees it.
@@ -108,7 +107,7 @@ next round of work.
        a 0, a 1 and a 0 at ±10 mV on every mismatch sample at the picked code.
      - project rows trim_sample_decisions and trim_sample_delay; preamp block run of the diode
        current (3 sigma 24% at tt, 100 samples)
-     - yes (tt)
+     - yes (all three corners)
    * - S2
      - The search needs +b between inp and inn, which the macro's user cannot apply, so the trim
        row passes only with a bench-made input.
