@@ -29,6 +29,18 @@ Reference
   installed. The loop has two slow nodes, pbias and the small device's gate, and tau = C/gm is
   capped by the static current, so a buffer or a diode outside the loop does not escape it
   within the power budget. The row stays open.
+* **pbias kicked by the preamp's enable.** When vdd_pre steps from 0 to vdda, the bleed gates
+  couple it into pbias, which rises by about 90 mV and takes over 10 us to recover through the
+  reference's slow loop. The first decisions after ready still come out right at 10 mV, but the
+  offset then differs from its settled value, and the first power figure (2.70 uW, taken 8 to
+  18 us after en) was low. The power bench now averages from 50 to 60 us (3.18 uW at tt). The
+  disturbance itself stays open.
+* **Attempt 3 at the start-up.** Thirty repeated copies of the core joined to pbias while a
+  timer runs, released through a slow edge, started within 2 us at every corner without
+  mismatch (1.49, 1.93 and 1.23 us), but on ten mismatch samples at tt the release step of 2 to
+  17% left seven samples between 2.2 and 7.0 us, because after release the core settles to its
+  own mismatched point. It was not installed. A start-up that never sets the DC point, such as a
+  small internal pbias diode with a follower driving the line, is the remaining direction.
 * **Current creep in the bias bench.** With the default trapezoidal method, a lone long-channel
   device on ideal sources showed its current creeping 3 to 10% over several microseconds after
   a gate step. The bias bench uses the gear method, under which the current is flat.

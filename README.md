@@ -65,7 +65,7 @@ corner (the noise bench was added after run A).
 | wake pattern bits correct, whole macro | 32 | 32 | 32 | A | yes |
 | en to ready | ≤ 10 us | 5.30 us | 5.30 us | A | yes |
 | en to first correct decision | ≤ 10 us | 6.30 us | 6.31 us (ss_cold) | A | yes |
-| active power, analog supply, 1 MHz | ≤ 5 uW | 2.70 uW | tt only | A | yes |
+| active power, analog supply, 1 MHz, 50 to 60 us after en | ≤ 5 uW | 3.18 uW | tt only | A | yes |
 | power-down current, ff_hot | ≤ 100 nA | | 2.4 nA | A | yes |
 | reference start-up to 2% | ≤ 2 us | 8.4 us | 9.6 us (ss_cold) | A | no |
 | reference loop gain | ≤ 0.8 | 0.41 | 0.43 (ss_cold) | A | yes |
