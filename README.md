@@ -55,6 +55,7 @@ Runs behind the figures, all on the schematic netlists of this commit, 2026-12-2
 | figure | limit | tt | worst of ss_cold, ff_hot | run | met |
 |---|---|---|---|---|---|
 | offset after the best code, 20 mismatch samples | ±5 mV | −3.16 to 3.40 mV | −3.71 to 4.26 mV (ff_hot) | A at tt, B | yes |
+| offset after the best code, stretch, 20 mismatch samples | ±3 mV | −3.16 to 3.40 mV (4 of 20 outside) | −3.71 to 4.26 mV (ff_hot) | A at tt, B | no |
 | untrimmed offset sigma at code 4 | printed | 2.17 mV | 2.18 mV (ff_hot) | A at tt, B | printed |
 | CAT span, codes 0 and 7 (zero mismatch) | ≥ 20 mV each way | 25.7 mV | 22.6 mV (ss_cold) | A | yes, schematic only |
 | offset step between codes | 5.5 to 8.5 mV | 7.27 to 7.42 mV | 6.4 to 8.6 mV | A | no (8.6 mV at ff_hot) |
