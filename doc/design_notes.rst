@@ -75,6 +75,13 @@ Preamp and CAT
   trial with the degeneration at 93 kOhm gave 8.52 mV at ff_hot and a span of 22.4 mV at
   ss_cold, so the step cannot shrink further without taking the ss_cold span below its 22.3 mV
   budget. The project row for the largest step stays open; the trimmed offset holds at ff_hot.
+* **Trimmed offset misses the 3 mV stretch figure.** The whole signoff run gives −3.16 to
+  3.40 mV at tt, with 4 of 20 samples outside 3 mV (make trim-corners: up to 4.26 mV at ff_hot).
+  The search rounds only to within half a step, about 3.6 mV for the 7.3 mV step at tt, plus the
+  step mismatch. Holding 3 mV on every sample needs steps under about 5 mV, while a span of 20 mV
+  each way from three bits needs at least 5.7 mV at ss_cold, where the step is smallest. The
+  stretch figure stays open (pending item trimmed-stretch); it needs a fourth trim bit or a
+  step that does not track the reference current over temperature.
 
 StrongARM and SR latch
 ----------------------
