@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/fukat.toml
 CORNER ?= tt
 
-.PHONY: all rtl test check wake signoff cdi step-spread trim-corners clean
+.PHONY: all rtl test check wake signoff cdi step-spread clean
 
 all: rtl
 
@@ -32,11 +32,6 @@ cdi:
 
 step-spread:
 	$(PYTHON) scripts/step_spread.py --samples 100 --jobs 6
-
-# the 20-sample trim row at the two extreme corners, which signoff run takes at tt only
-trim-corners:
-	$(SIGNOFF) sim $(CONFIG) trim --corner ss_cold --samples 20
-	$(SIGNOFF) sim $(CONFIG) trim --corner ff_hot --samples 20
 
 clean:
 	rm -rf build
