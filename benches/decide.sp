@@ -18,8 +18,9 @@ Vtrim2 trim2 0 {vdd}
 Cdout dout 0 10f
 
 * TIA OUTPUT
-* A 1 from 5.0 us, decided at 5.5 us, then alternating each period.
-Vdifference difference 0 pulse(-10m 10m 5u 1n 1n 999n 2u)
+* Each bit changes in the middle of the strobe's low phase, so that neither strobe edge sees
+* the input's own step and the pins show only kickback there. A 1 from 5.25 us, decided at 5.5 us.
+Vdifference difference 0 pulse(-10m 10m 5.25u 1n 1n 999n 2u)
 Bpositive tia_p 0 V=0.9+0.5*v(difference)
 Bnegative tia_n 0 V=0.9-0.5*v(difference)
 Rpositive tia_p inp 5k
@@ -30,6 +31,7 @@ Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout fukat_co
 .control
 set num_threads=1
 tran 1n 205.4u 0 10n
-wrdata decide.txt v(strobe) v(dout)
+let kick = v(inp) - v(inn) - v(tia_p) + v(tia_n)
+wrdata decide.txt v(strobe) v(dout) kick
 .endc
 .end

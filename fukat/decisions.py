@@ -68,3 +68,26 @@ def first_correct(time, dout, vdd, edges, pattern_edges, results, window):
             return None
         return rise if all(correct for correct, _ in results) else None
     return None
+
+
+def kickback(time, disturbance, edges, before=10e-9, after=300e-9):
+    """Largest |disturbance| within each window around the listed edges.
+
+    disturbance is the differential voltage at the pins less that of the sources behind the
+    5 kOhm, so it is zero while no current flows into the gates.
+    """
+    time = np.asarray(time, dtype=float)
+    disturbance = np.asarray(disturbance, dtype=float)
+    if time.shape != disturbance.shape or time.size < 2:
+        raise MeasurementError("waveform missing or of unequal length")
+    if not np.all(np.isfinite(disturbance)) or np.any(np.diff(time) < 0):
+        raise MeasurementError("waveform garbled")
+    if not len(edges):
+        raise MeasurementError("no edges to measure kickback at")
+    peaks = []
+    for edge in edges:
+        if edge - before < time[0] or edge + after > time[-1]:
+            raise MeasurementError(f"window around {edge * 1e6:.3f} us lies outside the waveform")
+        inside = (time >= edge - before) & (time <= edge + after)
+        peaks.append(float(np.max(np.abs(disturbance[inside]))))
+    return peaks

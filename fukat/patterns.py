@@ -12,6 +12,9 @@ PATTERN_EDGE = FIRST_STROBE + 7 * PERIOD
 DECIDE_COUNT = 200
 DECIDE_FIRST_EDGE = 5.5e-6
 WINDOW = 20e-9
+# Kickback is read from 10 ns before each strobe edge to 200 ns after it, clear of the
+# decide bench's input steps in the middle of the low phase.
+KICK_WINDOW = 200e-9
 
 
 def wake_bits():

@@ -106,3 +106,46 @@ def test_last_bit_is_judged_up_to_one_period_only():
 def test_edges_and_bits_must_pair():
     with pytest.raises(MeasurementError):
         decisions.judge(TIME, None, np.zeros_like(TIME), VDD, EDGES, [1, 0], 20e-9)
+
+
+# KICKBACK
+KICK_TIME = np.arange(0, 3e-6, 0.1e-9)
+KICK_EDGES = [0.5e-6, 1.5e-6, 2.5e-6]
+
+
+def spike(time, at, height, width=2e-9):
+    return height * np.exp(-((time - at) / width) ** 2)
+
+
+def test_kickback_peak_per_edge_with_sign():
+    disturbance = spike(KICK_TIME, 0.503e-6, 0.4e-3) + spike(KICK_TIME, 1.504e-6, -0.9e-3)
+    peaks = decisions.kickback(KICK_TIME, disturbance, KICK_EDGES)
+    assert peaks == pytest.approx([0.4e-3, 0.9e-3, 0.0], abs=0.01e-3)
+
+
+def test_kickback_worst_in_both_orders():
+    first = spike(KICK_TIME, 0.51e-6, 0.3e-3) + spike(KICK_TIME, 2.51e-6, 0.7e-3)
+    second = spike(KICK_TIME, 0.51e-6, 0.7e-3) + spike(KICK_TIME, 2.51e-6, 0.3e-3)
+    assert max(decisions.kickback(KICK_TIME, first, KICK_EDGES)) == pytest.approx(0.7e-3, abs=0.01e-3)
+    assert max(decisions.kickback(KICK_TIME, second, KICK_EDGES)) == pytest.approx(0.7e-3, abs=0.01e-3)
+
+
+def test_kickback_ignores_steps_outside_the_windows():
+    disturbance = spike(KICK_TIME, 1.0e-6, 5e-3) + spike(KICK_TIME, 0.6e-6, 0.2e-3)
+    peaks = decisions.kickback(KICK_TIME, disturbance, KICK_EDGES, after=200e-9)
+    assert peaks[0] == pytest.approx(0.2e-3, abs=0.01e-3)
+    assert peaks[1] < 1e-6
+
+
+def test_kickback_garbled_or_missing_input_fails():
+    disturbance = spike(KICK_TIME, 0.503e-6, 0.4e-3)
+    with pytest.raises(MeasurementError):
+        decisions.kickback(KICK_TIME[:-1], disturbance, KICK_EDGES)
+    broken = disturbance.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError):
+        decisions.kickback(KICK_TIME, broken, KICK_EDGES)
+    with pytest.raises(MeasurementError):
+        decisions.kickback(KICK_TIME, disturbance, [])
+    with pytest.raises(MeasurementError):
+        decisions.kickback(KICK_TIME, disturbance, [2.9e-6])
