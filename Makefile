@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/fukat.toml
 CORNER ?= tt
 
-.PHONY: all rtl test check wake signoff cdi step-spread clean
+.PHONY: all rtl test check wake signoff cdi step-spread crossings clean
 
 all: rtl
 
@@ -32,6 +32,17 @@ cdi:
 
 step-spread:
 	$(PYTHON) scripts/step_spread.py --samples 100 --jobs 6
+
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_res_low ff_res_high
+
+# each block's shortest bench at the crossings of the supply, temperature and resistor ranges
+crossings: rtl
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim scripts/crossings.toml bias span decide macro pd --corner $$corner \
+			--out build/crossings/$$corner -j 5 > build/crossings/$$corner.log || exit 1; \
+	done
+	grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
 
 clean:
 	rm -rf build
