@@ -79,6 +79,12 @@ Critical device identification (run C, tt) picks the outn-side bleed CAT: its we
 sensitivity is 0.66 against 0.49 for the strongest input-pair device and 0.13 for the strongest
 latch device, with delay and current weights under 0.1. The table is in `cdi/sensitivity.csv`.
 
+The StrongARM latch is drawn and signed off alone by `signoff/fukat_latch.toml`: zero DRC errors
+in KLayout's and Magic's rules, LVS matched, and a decision time from 10 mV at the preamp's output
+level of 3.54, 8.36 and 1.79 ns after extraction at tt, ss_cold and ff_hot, against 12 ns. The
+macro's rows still simulate its schematic. The core layout notes in doc/ give the arrangement and
+the extracted capacitances.
+
 Rows still open, with the figure reached, are listed in `signoff/pending`, which CI prints.
 
 ## Running
@@ -87,7 +93,9 @@ On a machine with the tools below:
 
 ```
 make wake      # the whole macro waking from zero and slicing the wake pattern at tt
-make check     # the unit tests, then `signoff run signoff/fukat.toml`, whole
+make layout    # the drawn latch in build/layout, and its picture in doc/
+make check     # the unit tests, the layout, then `signoff run` on signoff/fukat.toml and
+               # signoff/fukat_latch.toml, whole
 ```
 
 `make cdi` runs the critical device identification and writes `cdi/sensitivity.csv` and
@@ -96,7 +104,8 @@ make check     # the unit tests, then `signoff run signoff/fukat.toml`, whole
 
 The project needs ngspice 45 with its shared library and the d_cosim bridge to Icarus
 (`ivlng.so`), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy and
-pytest, and `signoff`, the sign-off tool that judges every row of the specification. Only a run
+pytest, KLayout's Python module (`klayout`, found through `$PYTHON_EXE` where it is set), Magic
+and Netgen, and `signoff`, the sign-off tool that judges every row of the specification. Only a run
 whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list.
 
@@ -109,6 +118,7 @@ is on the pending list.
 | benches/ | ngspice decks and the Python command benches (trim, span) with their post scripts |
 | fukat/ | measurement code: offset bisection and code search, decision checks, identification arithmetic |
 | scripts/ | `make cdi` and `make step-spread` |
+| layout/ | the klayout.db script that draws the core leaves |
 | cdi/ | generated identification table, pick and step spread |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | the locked limits, the configurations of the macro and of the drawn latch, and the pending list |
+| doc/ | design review, design notes, core layout notes and the generated picture of the latch |
