@@ -1,9 +1,11 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/fukat.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl test check wake signoff cdi step-spread crossings clean
+.PHONY: all rtl test check wake signoff cdi step-spread crossings layout clean
 
 all: rtl
 
@@ -16,9 +18,9 @@ build/rtl/fukat_wake.vvp: rtl/fukat_wake.sv
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-# CI: the tests, then the whole sign-off
-check: test
-	$(SIGNOFF) run $(CONFIG)
+# CI: the tests, then the whole sign-off of the macro and of each drawn cell
+check: test layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # whole macro waking and slicing the wake pattern
 wake: rtl
@@ -43,6 +45,10 @@ crossings: rtl
 			--out build/crossings/$$corner -j 5 > build/crossings/$$corner.log || exit 1; \
 	done
 	grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
+
+# drawn core; the PNG is committed, the GDS stays in build/
+layout:
+	$(KLAYOUT_PYTHON) layout/fukat_core.py --gds build/layout/fukat_latch.gds --png doc/fukat_latch_layout.png
 
 clean:
 	rm -rf build
