@@ -49,6 +49,8 @@ crossings: rtl
 # drawn core; the PNG is committed, the GDS stays in build/
 layout:
 	$(KLAYOUT_PYTHON) layout/fukat_core.py --gds build/layout/fukat_latch.gds --png doc/fukat_latch_layout.png
+	$(KLAYOUT_PYTHON) layout/fukat_core.py --cell fukat_preamp --gds build/layout/fukat_preamp.gds \
+		--png doc/fukat_preamp_layout.png
 
 clean:
 	rm -rf build

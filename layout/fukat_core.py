@@ -21,6 +21,8 @@ MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
+RPM = (86, 20)
+POLY_RESISTOR = (66, 13)
 BOUNDARY = (235, 4)
 LABELS = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
@@ -35,6 +37,8 @@ HEAD_GAP = 0.26         # diffusion to a gate contact; 0.235 is the p-diffusion 
 BAR = 0.33              # poly or li bar carrying a row of contacts
 TRACK = 0.4             # met2 and met3 wires
 PAD = 0.32              # met1 and met2 around a via1
+TRACK_PITCH = 0.7       # met2 tracks of a band
+SPINE_PITCH = 0.8       # met3 spines
 
 
 def snap(value):
@@ -114,13 +118,15 @@ class Core:
         self.npc_box(left - 0.1, y - 0.185, right + 0.1, y + 0.185)
 
     # DEVICES
-    def transistors(self, kind, x0, y0, width, length, strip, gates):
+    def transistors(self, kind, x0, y0, width, length, strip, gates, contacted=None):
         """A row of fingers on one diffusion; x0 is the centre of the first strip."""
         row = Row(x0, y0, width, length, strip, len(gates))
         self.box(DIFF, row.left, y0, row.right, row.top)
         implant = PSDM if kind == "p" else NSDM
         self.box(implant, row.left - IMPLANT, y0 - IMPLANT, row.right + IMPLANT, row.top + IMPLANT)
-        for x in row.strips:
+        for index, x in enumerate(row.strips):
+            if contacted is not None and index not in contacted:
+                continue
             centres = self.cuts(LICON, x, y0, row.top, LICON_PITCH, 0.06)
             bottom = min(centres[0] - 0.165, y0 + width / 2 - 0.21)
             top = max(centres[-1] + 0.165, y0 + width / 2 + 0.21)
@@ -160,6 +166,25 @@ class Core:
         else:
             self.cuts(LICON, (x1 + x2) / 2, y1, y2, LICON_PITCH, 0.12)
             self.box(LI, (x1 + x2) / 2 - 0.085, y1, (x1 + x2) / 2 + 0.085, y2)
+
+    def resistor(self, x, y, length):
+        """Straight res_high_po segment, w=0.35, from x along +x; returns the centres of its heads."""
+        head = 2.08
+        body_left = x + head
+        body_right = body_left + length
+        end = body_right + head
+        self.box(POLY_RESISTOR, body_left, y - 0.175, body_right, y + 0.175)
+        self.box(POLY, x, y - 0.175, end, y + 0.175)
+        self.box(LICON, x + 0.08, y - 0.095, body_left, y + 0.095)
+        self.box(LICON, body_right, y - 0.095, end - 0.08, y + 0.095)
+        for left, right in ((x, body_left + 0.08), (body_right - 0.08, end)):
+            self.box(LI, left, y - 0.175, right, y + 0.175)
+            self.cuts_across(MCON, left, right, y, MCON_PITCH, 0.06)
+            self.box(MET1, left + 0.03, y - 0.145, right - 0.03, y + 0.145)
+        self.box(PSDM, x - 0.11, y - 0.285, end + 0.11, y + 0.285)
+        self.npc_box(x - 0.095, y - 0.27, end + 0.095, y + 0.27)
+        self.box(RPM, x - 0.2, y - 0.635, end + 0.2, y + 0.635)
+        return x + head / 2, body_right + head / 2
 
     def finish(self):
         # Close npc gaps under 0.28 um: neighbouring contacts would otherwise break npc.2.
@@ -455,7 +480,312 @@ def strip_nets(pattern):
     return nets
 
 
-def render(layout, cell, path):
+class Band:
+    """Met2 tracks above a level of rows, one per net, reached from below by met1 stubs."""
+
+    def __init__(self, core):
+        self.core = core
+        self.strips = []
+        self.stubs = []
+        self.tracks = {}
+        self.spans = {}
+
+    def strip(self, row, index, net):
+        self.strips.append((row, index, net))
+
+    def stub(self, x, y, net, contact=False):
+        """A met1 stub up from x, y; contact puts an mcon on the li pad there first."""
+        self.stubs.append((x, y, net, contact))
+
+    def place(self, y0):
+        nets = list(dict.fromkeys(entry[-1] for entry in self.strips)
+                    | dict.fromkeys(entry[2] for entry in self.stubs))
+        self.tracks = {net: y0 + TRACK_PITCH * (index + 0.5) for index, net in enumerate(nets)}
+        for row, index, net in self.strips:
+            y = self.tracks[net]
+            x = self.core.strip_to_metal(row, index, y2=y + PAD / 2)
+            self.core.via1(x, y)
+            self.spans.setdefault(net, []).append(x)
+        for x, y, net, contact in self.stubs:
+            track = self.tracks[net]
+            half = 0.16 if contact else 0.13
+            if contact:
+                self.core.mcon(x, y)
+            self.core.box(MET1, x - half, y - 0.145, x + half, track + PAD / 2)
+            self.core.square(VIA1, x, track, 0.15)
+            self.core.square(MET2, x, track, PAD)
+            self.spans.setdefault(net, []).append(x)
+        return y0 + TRACK_PITCH * len(nets)
+
+    def draw(self, spines):
+        for net, y in self.tracks.items():
+            xs = self.spans[net] + ([spines[net]] if net in spines else [])
+            self.core.box(MET2, min(xs) - 0.2, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+            if net in spines:
+                self.core.via2(spines[net], y)
+
+
+# PREAMP NETLIST
+# Kept in step with netlist/fukat_preamp.spice by hand; LVS catches a slip.
+PREAMP_PORTS = ["vdda", "vdd_pre", "vssa", "en_pre", "inp", "inn", "outp", "outn", "nbias", "pbias",
+                "trim0", "trim1", "trim2"]
+BLEED_SOURCE = "vdd_pre"
+BLEED_GATE = "pbias"
+DEPTH = 6                                                  # devices in series in a CAT unit
+CAT_LEFT = ["dummy", "n2", "p2", "n1", "p1", "n2", "p2", "n0", "dummy"]   # bottom to top
+CAT_RIGHT = ["dummy", "p2", "n2", "p1", "n1", "p2", "n2", "p0", "dummy"]
+FINGERS = ["fingern0", "fingern1", "fingern2", "fingerp0", "fingerp1", "fingerp2"]
+
+# drain, gate, source, length; every one w=0.42
+SMALL_NFETS = [
+    ("trim0_b", "trim0", "vssa", 0.5), ("trim1_b", "trim1", "vssa", 0.5), ("trim2_b", "trim2", "vssa", 0.5),
+    ("fingern0", "trim0", "pbias", 0.5), ("fingern1", "trim1", "pbias", 0.5), ("fingern2", "trim2", "pbias", 0.5),
+    ("fingerp0", "trim0_b", "pbias", 0.5), ("fingerp1", "trim1_b", "pbias", 0.5), ("fingerp2", "trim2_b", "pbias", 0.5),
+    ("enable_b", "en_pre", "vssa", 0.5), ("outp", "enable_b", "vssa", 1.0), ("outn", "enable_b", "vssa", 1.0),
+]
+SMALL_PFETS = [
+    ("trim0_b", "trim0", "vdda", 0.5), ("trim1_b", "trim1", "vdda", 0.5), ("trim2_b", "trim2", "vdda", 0.5),
+    ("fingern0", "trim0_b", "pbias", 0.5), ("fingern0", "trim0", "vdd_pre", 0.5),
+    ("fingern1", "trim1_b", "pbias", 0.5), ("fingern1", "trim1", "vdd_pre", 0.5),
+    ("fingern2", "trim2_b", "pbias", 0.5), ("fingern2", "trim2", "vdd_pre", 0.5),
+    ("fingerp0", "trim0", "pbias", 0.5), ("fingerp0", "trim0_b", "vdd_pre", 0.5),
+    ("fingerp1", "trim1", "pbias", 0.5), ("fingerp1", "trim1_b", "vdd_pre", 0.5),
+    ("fingerp2", "trim2", "pbias", 0.5), ("fingerp2", "trim2_b", "vdd_pre", 0.5),
+    ("enable_b", "en_pre", "vdda", 0.5),
+]
+
+
+def small_row(core, band, kind, x, y0, devices):
+    """Each device on its own island with its gate contact above; returns the right edge."""
+    for drain, gate, source, length in devices:
+        row = core.transistors(kind, x, y0, 0.42, length, 0.45, [gate])
+        head_x, head_y = core.gate_head(row, 0, +1)
+        band.strip(row, 0, source)
+        band.strip(row, 1, drain)
+        band.stub(head_x, head_y, gate, contact=True)
+        x = row.right + 0.4 + 0.225
+    return x
+
+
+def dummy_to_strip(core, row, index, strip):
+    """Dummy finger with its contact below the row, tied on li to its outer strip."""
+    x, y = core.gate_head(row, index, -1)
+    outer = row.strips[strip]
+    core.box(LI, min(x, outer) - 0.085, y - 0.175, max(x, outer) + 0.085, y + 0.175)
+    core.box(LI, outer - 0.085, y, outer + 0.085, row.mid)
+
+
+def tap_strip(core, band, kind, x1, x2, y, net):
+    core.tap(kind, x1, y, x2, y + 0.34)
+    band.stub(x1 + 0.4, y + 0.17, net, contact=True)
+
+
+def draw_preamp(layout):
+    core = Core(layout, "fukat_preamp")
+    left = 1.5
+    bands = []
+
+    # TAIL
+    band = Band(core)
+    tap_strip(core, band, "p", 0.3, 86.0, 0.2, "vssa")
+    tail = core.transistors("n", left + 0.5, 1.3, 1.0, 16, 0.45, ["nbias"] * 5)
+    tail_bar = tail.bar_y(+1)
+    for index in range(5):
+        core.finger_to(tail, index, tail_bar)
+    core.poly_bar(tail.gates[0] - 8, tail.gates[-1] + 8, tail_bar, tail.gates)
+    for index in range(6):
+        band.strip(tail, index, "vssa" if index % 2 == 0 else "tail")
+    band.stub(tail.gates[2], tail_bar, "nbias", contact=True)
+    top = band.place(tail.top + 1.0)
+    bands.append(band)
+
+    # DEGENERATION AND SMALL NFETS
+    # Four straight 47.5 um segments, A B B A from the bottom, each row 2.5 um right of the one
+    # below so that every head has a free column for its stub. A1 and A2 are joined at their
+    # right heads, and so are B1 and B2.
+    band = Band(core)
+    base = top + 0.6
+    tap_strip(core, band, "p", 0.3, 86.0, base, "vssa")
+    segment_y = [base + 1.3 + index for index in range(4)]
+    heads = [core.resistor(left + 2.5 * index, y, 47.5) for index, y in enumerate(segment_y)]
+    for (head, _), y, net in zip(heads, segment_y, ("sourcep", "sourcen", "tail", "tail")):
+        band.stub(head, y, net)
+    for lower, upper in ((0, 3), (1, 2)):
+        x = heads[lower][1]
+        core.box(MET1, x - 0.13, segment_y[lower], x + 0.13, segment_y[upper] + 0.145)
+        core.box(MET1, x - 0.13, segment_y[upper] - 0.145, heads[upper][1], segment_y[upper] + 0.145)
+    small_row(core, band, "n", 64.0, base + 1.3, SMALL_NFETS)
+    top = band.place(segment_y[-1] + 1.2)
+    bands.append(band)
+
+    # INPUT PAIR
+    # Islands A B B A, each two fingers w=2 with a dummy at either end; A is XINP, B is XINN.
+    band = Band(core)
+    base = top + 0.6
+    tap_strip(core, band, "p", 0.3, 86.0, base, "vssa")
+    pair_y = base + 1.6
+    x = left
+    for gate, source, drain in (("inp", "sourcep", "outn"), ("inn", "sourcen", "outp"),
+                                ("inn", "sourcen", "outp"), ("inp", "sourcep", "outn")):
+        row = core.transistors("n", x, pair_y, 2.0, 2.0, 0.45, ["dummy", gate, gate, "dummy"])
+        bar = row.bar_y(+1)
+        for index in (1, 2):
+            core.finger_to(row, index, bar)
+        core.poly_bar(row.gates[1] - 1.0, row.gates[2] + 1.0, bar, row.gates[1:3])
+        band.stub(row.gates[1], bar, gate, contact=True)
+        dummy_to_strip(core, row, 0, 0)
+        dummy_to_strip(core, row, 3, 4)
+        for index, net in enumerate((source, source, drain, source, source)):
+            band.strip(row, index, net)
+        x = row.right + 0.6 + 0.225
+    top = band.place(pair_y + 2.0 + 1.0)
+    bands.append(band)
+
+    # MAIN BLEEDS, DIODE LOADS, SMALL PFETS
+    band = Band(core)
+    well_bottom = top + 0.8
+    base = well_bottom + 0.4
+    tap_strip(core, band, "n", 0.6, 106.0, base, "vdda")
+    row_y = base + 1.6
+
+    # main bleeds ABBA, each w=7.6 as two 3.8 um fingers: A is outp, B is outn
+    main = core.transistors("p", left, row_y, 3.8, 8, 0.45, [BLEED_GATE] * 4)
+    main_bar = main.bar_y(+1)
+    for index in range(4):
+        core.finger_to(main, index, main_bar)
+    core.poly_bar(main.gates[0] - 4, main.gates[-1] + 4, main_bar, main.gates)
+    band.stub(main.gates[1], main_bar, BLEED_GATE, contact=True)
+    for index, net in enumerate(("outp", BLEED_SOURCE, "outn", BLEED_SOURCE, "outp")):
+        band.strip(main, index, net)
+
+    # diode loads AABBBBAA with dummies, A is XDIODEP on outp; each gate bar meets its drains on li
+    pattern = ["dummy", "outp", "outp", "outn", "outn", "outn", "outn", "outp", "outp", "dummy"]
+    diode = core.transistors("p", main.right + 1.5, row_y, 2.0, 2.0, 0.45, pattern)
+    upper = diode.bar_y(+1)
+    lower = diode.bar_y(-1)
+    for index in (1, 2, 7, 8):
+        core.finger_to(diode, index, upper)
+    for index in (3, 4, 5, 6):
+        core.finger_to(diode, index, lower)
+    core.poly_bar(diode.gates[1] - 1.0, diode.gates[8] + 1.0, upper, [diode.gates[i] for i in (1, 2, 7, 8)])
+    core.poly_bar(diode.gates[3] - 1.0, diode.gates[6] + 1.0, lower, diode.gates[3:7])
+    for index, y in ((2, upper), (8, upper), (4, lower), (6, lower)):
+        x = diode.strips[index]
+        core.box(LI, x - 0.085, min(y, diode.mid), x + 0.085, max(y, diode.mid))
+    dummy_to_strip(core, diode, 0, 0)
+    dummy_to_strip(core, diode, 9, 10)
+    strip_nets = [BLEED_SOURCE, BLEED_SOURCE, "outp", BLEED_SOURCE, "outn", BLEED_SOURCE, "outn",
+                  BLEED_SOURCE, "outp", BLEED_SOURCE, BLEED_SOURCE]
+    for index, net in enumerate(strip_nets):
+        band.strip(diode, index, net)
+
+    small_row(core, band, "p", diode.right + 1.5, row_y, SMALL_PFETS)
+    top = band.place(main.top + 1.2)
+    bands.append(band)
+
+    # CAT ARRAY
+    # Two columns of nine rows, dummies top and bottom. Units alternate outn and outp side along
+    # each column and across the columns. Each unit is six w=1 l=8 pfets on one diffusion; only
+    # the end strips are contacted, so the five nodes inside stay apart. The drains face each
+    # other across a channel holding the outn and outp columns, and the sources lie on the outer
+    # edges. Each finger net has a met1 column over one gate of every unit, the same gate in both
+    # columns counted from the channel.
+    band = Band(core)
+    array_y = []
+    y = top + 1.0
+    for level in range(9):
+        array_y.append(y)
+        y += 2.1 + (1.2 if level == 3 else 0.0)
+    pitch = 8 + 0.45
+    left_x = left + 0.5
+    right_x = left_x + DEPTH * pitch + 2.4
+    channel = left_x + DEPTH * pitch + 1.2
+    columns = {"outn": channel - 0.4, "outp": channel + 0.4}
+    finger_x = {}
+    for column, (order, mirrored, x0) in enumerate(((CAT_LEFT, False, left_x), (CAT_RIGHT, True, right_x))):
+        for level, name in enumerate(order):
+            dummy = name == "dummy"
+            count = DEPTH
+            unit = core.transistors("p", x0, array_y[level], 1.0, 8, 0.45, [name] * count,
+                                    contacted=None if dummy else {0, count})
+            bar = unit.bar_y(+1)
+            for index in range(count):
+                core.finger_to(unit, index, bar)
+            core.box(POLY, unit.gates[0] - 4, bar - BAR / 2, unit.gates[-1] + 4, bar + BAR / 2)
+            drain = unit.strips[0] if mirrored else unit.strips[-1]
+            for index, net in enumerate(FINGERS):
+                offset = DEPTH - index - 0.5 if mirrored else index + 0.5
+                finger_x.setdefault((column, net), x0 + pitch * offset)
+            core.strip_to_metal(unit, count if mirrored else 0)
+            if dummy:
+                # every strip, gate and end on the source, so LVS drops all six
+                core.box(LI, unit.strips[0] - 0.085, unit.mid - 0.085, unit.strips[-1] + 0.085, unit.mid + 0.085)
+                x = finger_x[(column, FINGERS[0])]
+                core.square(LICON, x, bar, CUT)
+                core.box(LI, x - 0.085, unit.mid, x + 0.085, bar + 0.175)
+                core.npc_box(x - 0.185, bar - 0.185, x + 0.185, bar + 0.185)
+                continue
+            side, bit = name[0], name[1]
+            x = finger_x[(column, f"finger{side}{bit}")]
+            core.square(LICON, x, bar, CUT)
+            core.box(LI, x - 0.085, bar - 0.165, x + 0.085, bar + 0.165)
+            core.npc_box(x - 0.185, bar - 0.185, x + 0.185, bar + 0.185)
+            core.mcon(x, bar)
+            # The left column's drain runs sit above the centre line and the right column's below,
+            # because the runs of one level cross each other in the channel.
+            net = "outn" if side == "n" else "outp"
+            column_x = columns[net]
+            y = unit.mid + (-0.28 if mirrored else 0.28)
+            core.box(LI, min(drain, column_x) - 0.165, y - 0.085, max(drain, column_x) + 0.165, y + 0.085)
+            core.box(LI, column_x - 0.165, y - 0.165, column_x + 0.165, y + 0.165)
+            core.mcon(column_x, y)
+        edge = (x0 + DEPTH * pitch) if mirrored else x0
+        core.box(MET1, edge - 0.13, array_y[0], edge + 0.13, array_y[-1] + 1.0)
+        band.stub(edge, array_y[-1] + 1.0, BLEED_SOURCE)
+    for (column, net), x in finger_x.items():
+        core.box(MET1, x - 0.16, array_y[0] + 1.0, x + 0.16, array_y[-1] + 1.5)
+        band.stub(x, array_y[-1] + 1.5, net)
+    for net, x in columns.items():
+        core.box(MET1, x - 0.16, array_y[0], x + 0.16, array_y[-1] + 1.0)
+        band.stub(x, array_y[-1] + 1.0, net)
+
+    # n-tap across the middle of the array, within 15 um of every unit
+    tap_y = array_y[3] + 2.0
+    core.tap("n", 0.6, tap_y, right_x + DEPTH * pitch + 0.9, tap_y + 0.34)
+    core.mcon(1.0, tap_y + 0.17)
+    core.box(MET1, 1.0 - 0.16, tap_y, 1.0 + 0.16, array_y[-1] + 1.0)
+    band.stub(1.0, array_y[-1] + 1.0, "vdda")
+    top = band.place(array_y[-1] + 2.3)
+    bands.append(band)
+    array_right = right_x + DEPTH * pitch
+
+    # SPINES
+    # A net on more than one band, and every port, gets a met3 spine right of the devices.
+    seen = {}
+    for band in bands:
+        for net in band.tracks:
+            seen[net] = seen.get(net, 0) + 1
+    spine_nets = [net for net in PREAMP_PORTS] + sorted(net for net, count in seen.items()
+                                                       if count > 1 and net not in PREAMP_PORTS)
+    spine_left = array_right + 2.0
+    spines = {net: spine_left + SPINE_PITCH * index for index, net in enumerate(spine_nets)}
+    for band in bands:
+        band.draw(spines)
+    for net, x in spines.items():
+        ys = [band.tracks[net] for band in bands if net in band.tracks]
+        core.box(MET3, x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2)
+        if net in PREAMP_PORTS:
+            core.label(MET3, net, x, (min(ys) + max(ys)) / 2)
+
+    # WELL AND BOUNDARY
+    cell_right = spine_left + SPINE_PITCH * len(spine_nets)
+    core.box(NWELL, 0.1, well_bottom, array_right + 1.4, array_y[-1] + 2.0)
+    core.box(BOUNDARY, 0.0, 0.0, cell_right, top + 0.3)
+    core.finish()
+    return core.cell
+
+
+def render(layout, cell, path, size):
     import klayout.lay as lay
 
     properties = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
@@ -470,22 +800,27 @@ def render(layout, cell, path):
     view.add_missing_layers()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(path), 640, 900)
+    view.save_image(str(path), *size)
+
+
+CELLS = {"fukat_latch": (draw_latch, (640, 900)), "fukat_preamp": (draw_preamp, (900, 640))}
 
 
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("--cell", choices=CELLS, default="fukat_latch")
     parser.add_argument("--gds", default="build/layout/fukat_latch.gds")
     parser.add_argument("--png")
     args = parser.parse_args()
 
+    draw, size = CELLS[args.cell]
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = draw_latch(layout)
+    cell = draw(layout)
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     layout.write(args.gds)
     if args.png:
-        render(layout, cell, args.png)
+        render(layout, cell, args.png, size)
 
 
 if __name__ == "__main__":
