@@ -557,6 +557,7 @@ SMALL_PFETS = [
 
 def small_row(core, band, kind, x, y0, devices):
     """Each device on its own island with its gate contact above; returns the right edge."""
+    start = x - 0.225
     for drain, gate, source, length in devices:
         row = core.transistors(kind, x, y0, 0.42, length, 0.45, [gate])
         head_x, head_y = core.gate_head(row, 0, +1)
@@ -564,7 +565,13 @@ def small_row(core, band, kind, x, y0, devices):
         band.strip(row, 1, drain)
         band.stub(head_x, head_y, gate, contact=True)
         x = row.right + 0.4 + 0.225
+    cover(core, kind, start, row.right, y0, row.top)
     return x
+
+
+def cover(core, kind, x1, x2, y1, y2):
+    """One implant over a row of islands, since the gaps between them are under the implant spacing."""
+    core.box(PSDM if kind == "p" else NSDM, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
 
 
 def dummy_to_strip(core, row, index, strip):
@@ -625,6 +632,7 @@ def draw_preamp(layout):
     tap_strip(core, band, "p", 0.3, 86.0, base, "vssa")
     pair_y = base + 1.6
     x = left
+    cover(core, "n", left - 0.225, left - 0.225 + 4 * (4 * 2.45 + 0.45) + 3 * 0.6, pair_y, pair_y + 2.0)
     for gate, source, drain in (("inp", "sourcep", "outn"), ("inn", "sourcen", "outp"),
                                 ("inn", "sourcen", "outp"), ("inp", "sourcep", "outn")):
         row = core.transistors("n", x, pair_y, 2.0, 2.0, 0.45, ["dummy", gate, gate, "dummy"])
@@ -773,7 +781,7 @@ def draw_preamp(layout):
         band.draw(spines)
     for net, x in spines.items():
         ys = [band.tracks[net] for band in bands if net in band.tracks]
-        core.box(MET3, x - TRACK / 2, min(ys) - TRACK / 2, x + TRACK / 2, max(ys) + TRACK / 2)
+        core.box(MET3, x - TRACK / 2, min(ys) - 0.4, x + TRACK / 2, max(ys) + 0.4)
         if net in PREAMP_PORTS:
             core.label(MET3, net, x, (min(ys) + max(ys)) / 2)
 
