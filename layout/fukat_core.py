@@ -656,14 +656,16 @@ def draw_preamp(layout):
     tap_strip(core, band, "n", 0.6, 106.0, base, "vdda")
     row_y = base + 1.6
 
-    # main bleeds ABBA, each w=7.6 as two 3.8 um fingers: A is outp, B is outn
-    main = core.transistors("p", left, row_y, 3.8, 8, 0.45, [BLEED_GATE] * 4)
+    # main bleeds on a shared source, outp left
+    # Each is one w=7.6 finger. Two 3.8 um fingers fall in another model bin, which moved the
+    # bleed current enough to put the gain near 6.
+    main = core.transistors("p", left, row_y, 7.6, 8, 0.45, [BLEED_GATE] * 2)
     main_bar = main.bar_y(+1)
-    for index in range(4):
+    for index in range(2):
         core.finger_to(main, index, main_bar)
     core.poly_bar(main.gates[0] - 4, main.gates[-1] + 4, main_bar, main.gates)
-    band.stub(main.gates[1], main_bar, BLEED_GATE, contact=True)
-    for index, net in enumerate(("outp", BLEED_SOURCE, "outn", BLEED_SOURCE, "outp")):
+    band.stub(main.gates[0], main_bar, BLEED_GATE, contact=True)
+    for index, net in enumerate(("outp", BLEED_SOURCE, "outn")):
         band.strip(main, index, net)
 
     # diode loads AABBBBAA with dummies, A is XDIODEP on outp; each gate bar meets its drains on li
