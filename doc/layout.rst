@@ -1,7 +1,7 @@
 Core layout
 ===========
 
-The drawn core is the StrongARM latch and, later, the preamp with its CAT. Both leaves are drawn
+The drawn core is the StrongARM latch and the preamp with its CAT. Both leaves are drawn
 by one klayout.db script, ``layout/fukat_core.py``, because the kit's KLayout PCell library has no
 Python modules on our machines. The script places devices and wires directly on the SKY130 GDS
 layers, through a few helpers for this core only:
@@ -14,8 +14,8 @@ layers, through a few helpers for this core only:
 Wiring follows one convention everywhere: li inside a device, met1 vertical, met2 horizontal
 tracks and met3 for the long verticals. The n-tap ring is on li only, so met1 crosses it freely.
 
-``make layout`` writes ``build/layout/fukat_latch.gds`` and the picture below, which is committed
-with the script that made it.
+``make layout`` writes ``build/layout/fukat_latch.gds``, ``build/layout/fukat_preamp.gds`` and a
+picture of each, which is committed with the script that made it.
 
 .. image:: fukat_latch_layout.png
 

@@ -497,9 +497,10 @@ class Band:
         """A met1 stub up from x, y; contact puts an mcon on the li pad there first."""
         self.stubs.append((x, y, net, contact))
 
-    def place(self, y0):
-        nets = list(dict.fromkeys(entry[-1] for entry in self.strips)
-                    | dict.fromkeys(entry[2] for entry in self.stubs))
+    def place(self, y0, order=()):
+        """Tracks from y0 up, the nets of order first and in that order; returns the top."""
+        nets = list(dict.fromkeys(list(order) + [entry[-1] for entry in self.strips]
+                                  + [entry[2] for entry in self.stubs]))
         self.tracks = {net: y0 + TRACK_PITCH * (index + 0.5) for index, net in enumerate(nets)}
         for row, index, net in self.strips:
             y = self.tracks[net]
@@ -646,7 +647,9 @@ def draw_preamp(layout):
         for index, net in enumerate((source, source, drain, source, source)):
             band.strip(row, index, net)
         x = row.right + 0.6 + 0.225
-    top = band.place(pair_y + 2.0 + 1.0)
+    # Each input track lies between the other input and its own source, which follows it, so
+    # both see the same neighbours and neither sits beside a drain.
+    top = band.place(pair_y + 2.0 + 1.0, ("vssa", "outn", "sourcep", "inp", "inn", "sourcen", "outp"))
     bands.append(band)
 
     # MAIN BLEEDS, DIODE LOADS, SMALL PFETS
