@@ -147,8 +147,172 @@ the SR latch's output are right.
 Extraction slows the decision by 15 to 26%, mostly through the drain capacitance. The 12 ns
 limit is the regeneration share of the 20 ns decision budget at ss_cold.
 
-For the preamp
---------------
+Preamp
+------
+
+The cell is 128.6 um wide and 89.8 um tall (11,548 um2). The devices take the left 107 um and the
+met3 spines the rest. From the bottom up it holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Row
+     - Devices and arrangement
+   * - tail
+     - a p-tap strip, then the five w=1 l=16 tail units on one diffusion with vssa and tail strips
+       alternating and the gates on one nbias bar
+   * - degeneration
+     - four straight res_high_po segments of 47.5 um, A B B A from the bottom (A is XRDEGENP),
+       each row 2.5 um right of the one below so that every head has a free column for its stub.
+       A1 and A2 are joined on met1 at their right heads, and so are B1 and B2
+   * - small nfets
+     - right of the resistors, the trim and enable inverters, the pass devices and the output
+       clamps, one island each with its gate contact above
+   * - input pair
+     - four islands A B B A (A is XINP, B is XINN), each two w=2 l=2 fingers on a shared drain with
+       a dummy at either end tied to the source
+   * - n-tap and bleed row
+     - the two main bleeds as one w=7.6 l=8 finger each on a shared source, the diode loads as
+       AABBBBAA in w=2 fingers with a dummy at each end, and the pfets of the inverters and
+       switches, one island each
+   * - CAT array
+     - two columns of nine units with an n-tap across the middle, described below
+
+The n-well covers the bleed row and the array and is tied to vdda by both n-tap strips. Every
+port is labelled on its met3 spine.
+
+Wiring
+~~~~~~
+
+Each level of rows has a band of met2 tracks above it, one track per net, and every strip or
+gate contact reaches its track by a met1 stub straight up. A net that appears in more than one
+band, and every port, has a met3 spine right of the devices, with a via at each of its tracks.
+This keeps the script short and lets a netlist change move a device without new wiring code, at
+the cost of long tracks: the outputs carry about 80 fF of wiring, far above the 5 fF in the
+schematic's estimate.
+
+In the input pair's band each input track lies between the other input and its own source. The
+source follows the input, so this coupling costs little, and both inputs see the same neighbours.
+With the tracks in netlist order, inp ran beside the vssa track and had 5.5 fF more than inn.
+
+CAT array
+~~~~~~~~~
+
+Each unit is six w=1 l=8 pfets in series on one diffusion. Only the two end strips are contacted,
+so the five nodes inside stay separate nets, and the six gates meet on a poly bar above the unit.
+The units sit in two mirrored columns, drains facing a channel that holds the outn and outp met1
+columns and sources on the outer edges:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Position (from the bottom)
+     - Left column
+     - Right column
+   * - 1
+     - dummy
+     - dummy
+   * - 2
+     - n2
+     - p2
+   * - 3
+     - p2
+     - n2
+   * - 4
+     - n1
+     - p1
+   * - 5
+     - p1
+     - n1
+   * - 6
+     - n2
+     - p2
+   * - 7
+     - p2
+     - n2
+   * - 8
+     - n0
+     - p0
+   * - 9
+     - dummy
+     - dummy
+
+Here n2 is a unit of bit 2 on the outn side (fingern2) and p2 one on the outp side. Units alternate
+sides along each column and across the channel, so each bit's outn and outp units are neighbours.
+Each finger net has a met1 column over the same gate of every unit, counted from the channel, and
+a unit's bar is contacted only under its own column. The dummies have every strip contacted and
+tied with the gates to the source, so LVS drops all six of their devices.
+
+The drain runs of one level cross each other in the channel, so the left column's runs sit 0.28 um
+above the unit's centre line and the right column's 0.28 um below.
+
+Checks
+~~~~~~
+
+``signoff run signoff/fukat_preamp.toml`` ends with SIGNOFF PASS. It finds zero DRC errors with the
+kit's KLayout deck (one thread) and with Magic's full rules, and LVS matches 134 devices and 13
+ports after parallel fingers and series resistor segments are merged and the dummies dropped.
+``signoff extract signoff/fukat_preamp.toml fukat_preamp`` repeats the match in about 2 s.
+The planted fault ``layout_cat_finger`` draws the lowest outn-side unit of bit 2 with five fingers,
+and LVS fails on it.
+
+The wiring capacitance of the main nodes, summed over all the coupling capacitors that Magic
+extracts, is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Wiring capacitance (fF)
+     - Largest parts (fF)
+   * - outp, outn
+     - 77.4, 83.8
+     - outp to outn 17.8, to vdda 17.4 and 13.8
+   * - inp, inn
+     - 24.5, 23.3
+     - to their own source 9.9 and 9.3, inp to inn 8.1
+   * - pbias
+     - 65.7
+     - to trim2_b 13.0, to fingern0 10.7, to vdda 9.9
+   * - nbias
+     - 33.9
+     - to vssa 26.9, to tail 6.9
+
+Gain
+~~~~
+
+The preamp bench biases the preamp from the reference block behind two headers, holds code 4 and
+takes the differential gain from a ±2 mV sweep at 0.9 V common mode. The limit is the 2 to 3 of
+the budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Extracted
+     - Output common mode, extracted (V)
+   * - tt
+     - 2.40
+     - 2.40
+     - 0.88
+   * - ss_cold
+     - 2.40
+     - 2.41
+     - 0.65
+   * - ff_hot
+     - 2.40
+     - 2.39
+     - 1.15
+
+A first drawing with each main bleed split into two 3.8 um fingers gave a gain of 5.6 to 7.6. The
+narrower fingers fall in another model bin and carry more current at the same gate voltage, which
+starves the diode loads. The main bleeds are therefore drawn as one w=7.6 finger each. The
+diode loads in w=2 fingers move the output common mode by about 40 mV and the gain by under 1%.
+
+Traps
+-----
 
 * Poly contacts must stay 0.235 um from p diffusion (licon.9 with psdm.5a in Magic's rules), so
   the script keeps every gate contact 0.26 um from its diffusion.
@@ -164,3 +328,8 @@ For the preamp
   0.27 fF. Long wires belong on the centre line or in mirrored pairs.
 * Met3 over the n-well couples to vdda and over the substrate to vssa, so a column near the well
   edge on one side only unbalances the halves.
+* A device split into narrower fingers can land in another model bin. Compare the extracted
+  operating point with the schematic's before trusting a figure.
+* Islands closer than 0.63 um break the 0.38 um implant spacing. One implant is drawn over each row
+  of islands.
+* A met3 spine that meets one track only must still be 0.8 um long for the met3 area rule.

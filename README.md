@@ -82,8 +82,13 @@ latch device, with delay and current weights under 0.1. The table is in `cdi/sen
 The StrongARM latch is drawn and signed off alone by `signoff/fukat_latch.toml`: zero DRC errors
 in KLayout's and Magic's rules, LVS matched, and a decision time from 10 mV at the preamp's output
 level of 3.54, 8.36 and 1.79 ns after extraction at tt, ss_cold and ff_hot, against 12 ns. The
-macro's rows still simulate its schematic. The core layout notes in doc/ give the arrangement and
-the extracted capacitances.
+macro's rows still simulate its schematic.
+
+The preamp with its CAT is drawn and signed off alone by `signoff/fukat_preamp.toml`: zero DRC
+errors in both rule sets, LVS matched, and a gain at code 4 of 2.40, 2.41 and 2.39 after
+extraction at tt, ss_cold and ff_hot, against 2 to 3. Its outputs carry about 80 fF of wiring, far
+above the schematic's estimate. The macro's rows still simulate the preamp's schematic too. The
+core layout notes in doc/ give the arrangement and the extracted capacitances of both cells.
 
 Rows still open, with the figure reached, are listed in `signoff/pending`, which CI prints.
 
@@ -93,9 +98,9 @@ On a machine with the tools below:
 
 ```
 make wake      # the whole macro waking from zero and slicing the wake pattern at tt
-make layout    # the drawn latch in build/layout, and its picture in doc/
-make check     # the unit tests, the layout, then `signoff run` on signoff/fukat.toml and
-               # signoff/fukat_latch.toml, whole
+make layout    # the drawn latch and preamp in build/layout, and their pictures in doc/
+make check     # the unit tests, the layout, then `signoff run` on every configuration in
+               # signoff/, whole
 ```
 
 `make cdi` runs the critical device identification and writes `cdi/sensitivity.csv` and
