@@ -21,10 +21,11 @@ Vpreen en_pre 0 {vdd}
 Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
+Vcal cal 0 0
 Vcm common 0 0.9
 Xpreheader vdda_pre en_pre vdd_pre 0 fukat_header
-Xpreamp vdda_pre vdd_pre 0 en_pre common common outp outn nbias pbias trim0 trim1 trim2 fukat_preamp
-Xprewires vdda_pre vdd_pre 0 en_pre common common outp outn nbias pbias trim0 trim1 trim2 fukat_preamp_wires
+Xpreamp vdda_pre vdd_pre 0 en_pre common common outp outn nbias pbias trim0 trim1 trim2 cal fukat_preamp
+Xprewires vdda_pre vdd_pre 0 en_pre common common outp outn nbias pbias trim0 trim1 trim2 cal fukat_preamp_wires
 
 * MEASURED UNITS
 XUNIT unit pbias vdd_pre vdda_pre sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

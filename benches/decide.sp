@@ -15,6 +15,7 @@ Rstrobe strobe_source strobe 200
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
 Vtrim2 trim2 0 {vdd}
+Vcal cal 0 0
 Cdout dout 0 10f
 
 * TIA OUTPUT
@@ -25,7 +26,7 @@ Bnegative tia_n 0 V=0.9-0.5*v(difference)
 Rpositive tia_p inp 5k
 Rnegative tia_n inn 5k
 
-Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout fukat_core
+Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 cal dout fukat_core
 
 .control
 set num_threads=1

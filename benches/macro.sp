@@ -13,6 +13,7 @@ Rstrobe strobe_source strobe 200
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
 Vtrim2 trim2 0 {vdd}
+Vcal cal 0 0
 Cdout dout 0 10f
 Cready ready 0 10f
 
@@ -32,7 +33,7 @@ Bnegative tia_n 0 V=0.9-0.5*v(difference)
 Rpositive tia_p inp 5k
 Rnegative tia_n inn 5k
 
-X1 vdda 0 vddd 0 inp inn strobe en trim0 trim1 trim2 dout ready fukat
+X1 vdda 0 vddd 0 inp inn strobe en trim0 trim1 trim2 cal dout ready fukat
 
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 .include wires/fukat_latch_wires.spice
 .include wires/fukat_srlatch_wires.spice
 
-.subckt fukat_core vdda vssa inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout
+.subckt fukat_core vdda vssa inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 cal dout
 
 * SWITCHED RAILS
 Xheader_ref vdda en_ref vdd_ref vssa fukat_header
@@ -16,18 +16,18 @@ Xwires_lat vdda en_lat vdd_lat vssa fukat_header_wires
 
 * SIGNAL PATH
 Xbias vdda vdd_ref vssa en_ref nbias pbias fukat_bias
-Xpreamp vdda vdd_pre vssa en_pre inp inn prep pren nbias pbias trim0 trim1 trim2 fukat_preamp
+Xpreamp vdda vdd_pre vssa en_pre inp inn prep pren nbias pbias trim0 trim1 trim2 cal fukat_preamp
 Xlatch vdda vdd_lat vssa en_lat strobe prep pren latp latn fukat_latch
 Xsrlatch vdda vdd_lat vssa en_lat latp latn dout fukat_srlatch
 
 Xwires_bias vdda vdd_ref vssa en_ref nbias pbias fukat_bias_wires
-Xwires_preamp vdda vdd_pre vssa en_pre inp inn prep pren nbias pbias trim0 trim1 trim2 fukat_preamp_wires
+Xwires_preamp vdda vdd_pre vssa en_pre inp inn prep pren nbias pbias trim0 trim1 trim2 cal fukat_preamp_wires
 Xwires_latch vdda vdd_lat vssa en_lat strobe prep pren latp latn fukat_latch_wires
 Xwires_srlatch vdda vdd_lat vssa en_lat latp latn dout fukat_srlatch_wires
 .ends
 
-.subckt fukat vdda vssa vddd vssd inp inn strobe en trim0 trim1 trim2 dout ready
-Xcore vdda vssa inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout fukat_core
+.subckt fukat vdda vssa vddd vssd inp inn strobe en trim0 trim1 trim2 cal dout ready
+Xcore vdda vssa inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 cal dout fukat_core
 
 * WAKE SEQUENCER
 * The sequencer runs in Icarus through d_cosim. Each deck defines the model fukat_wake_cosim

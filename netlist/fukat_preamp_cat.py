@@ -8,6 +8,16 @@ END = "* END OF CAT STACKS"
 DEPTH = 6
 DEVICE = ("sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} "
           "pd={step_pd} ps={step_pd}")
+HALF_NOTE = " ; two unit stacks in series carry half a unit"
+
+
+def stack(name, stem, gate, output, depth, note=""):
+    lines = []
+    for level in range(1, depth + 1):
+        drain = output if level == depth else f"{stem}_{level}"
+        source = "vdd_pre" if level == 1 else f"{stem}_{level - 1}"
+        lines.append(f"{name}{level} {drain} {gate} {source} vdda " + DEVICE + (note if level == 1 else ""))
+    return lines
 
 
 def stacks(side):
@@ -15,13 +25,12 @@ def stacks(side):
     lines = []
     for bit in range(3):
         for copy in "ABCD"[:2 ** bit]:
-            stem = f"bleed{side}{bit}{copy.lower()}"
-            for level in range(1, DEPTH + 1):
-                drain = output if level == DEPTH else f"{stem}_{level}"
-                source = "vdd_pre" if level == 1 else f"{stem}_{level - 1}"
-                lines.append(f"XBLEED{side.upper()}_BIT{bit}{copy}{level} {drain} finger{side}{bit} {source} vdda "
-                             + DEVICE)
+            lines += stack(f"XBLEED{side.upper()}_BIT{bit}{copy}", f"bleed{side}{bit}{copy.lower()}",
+                           f"finger{side}{bit}", output, DEPTH)
         lines.append("")
+    lines.append(f"* half unit, on while cal is {'low' if side == 'n' else 'high'}")
+    lines += stack(f"XBLEED{side.upper()}_HALF", f"bleed{side}h", f"half{side}", output, 2 * DEPTH, HALF_NOTE)
+    lines.append("")
     return lines
 
 

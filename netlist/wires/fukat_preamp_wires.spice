@@ -1,4 +1,4 @@
-.subckt fukat_preamp_wires vdda vdd_pre vssa en_pre inp inn outp outn nbias pbias trim0 trim1 trim2
+.subckt fukat_preamp_wires vdda vdd_pre vssa en_pre inp inn outp outn nbias pbias trim0 trim1 trim2 cal
 Cen_pre en_pre vssa 8f
 Cinp inp vssa 10f ; from the macro pins
 Cinn inn vssa 10f
@@ -9,4 +9,5 @@ Cpbias pbias vssa 15f
 Ctrim0 trim0 vssa 8f
 Ctrim1 trim1 vssa 8f
 Ctrim2 trim2 vssa 8f
+Ccal cal vssa 8f
 .ends
