@@ -14,9 +14,15 @@ SOURCE_OHMS = 5e3
 COMMON_MODE = 0.9
 
 
-def write_deck(path, run, netlist=None, extra=""):
-    """Core with its enables held high by the bench, inputs through 5 kOhm."""
+def write_deck(path, run, netlist=None, extra="", noise=None):
+    """Core with its enables held high by the bench, inputs through 5 kOhm. noise: PWL corners
+    of a differential source at the pins, written into the deck because they outgrow a command."""
     netlist = netlist or run.netlist
+    source = "Vnoise noise 0 0"
+    if noise:
+        pairs = [f"{time:.9g} {level:.9g}" for time, level in noise]
+        source = "Vnoise noise 0 pwl(\n" + "\n".join("+ " + " ".join(pairs[index:index + 6])
+                                                     for index in range(0, len(pairs), 6)) + " )"
     text = f"""* fukat core decision bench
 .include {run.header}
 .include {netlist}
@@ -26,12 +32,14 @@ Vsupply vdda 0 {{vdd}}
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
 Vtrim2 trim2 0 {{vdd}}
+Vcal cal 0 0
 Venable enable 0 {{vdd}}
 Rref enable en_ref 1k
 Rpre enable en_pre 1k
 Rlat enable en_lat 1k
 Vdifference difference step 0
-Vcheck step 0 0
+Vcheck step noise 0
+{source}
 Bpositive tia_p 0 V={COMMON_MODE}+0.5*v(difference)
 Bnegative tia_n 0 V={COMMON_MODE}-0.5*v(difference)
 Rpositive tia_p inp {SOURCE_OHMS:g}
@@ -39,7 +47,7 @@ Rnegative tia_n inn {SOURCE_OHMS:g}
 Vstrobe strobe_source 0 pulse(0 {{vdd}} {STROBE_AT:g} 1n 1n 499n 1u)
 Rstrobe strobe_source strobe 200
 Cdout dout 0 10f
-Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout fukat_core
+Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 cal dout fukat_core
 {extra}
 .end
 """
@@ -50,24 +58,44 @@ Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 dout fukat_co
 class Core:
     """Decisions of one circuit (one mismatch draw) at any code and differential input."""
 
-    def __init__(self, deck, vdd, log=None):
-        self.session = Session(deck, log)
+    def __init__(self, deck, vdd, log=None, session=None):
+        self.session = session or Session(deck, log)
         self.vdd = vdd
         self.code = 4
+        self.cal = False
         self.decisions = 0
 
-    def set_code(self, code):
+    def hold(self, source, level):
+        """A source at a constant level, for operating points and transients alike. The PWL form
+        also replaces whatever a running search left on the source."""
+        self.session.command(f"alter {source} dc = {level:.9g}")
+        self.session.command(f"alter {source} pwl = [ 0 {level:.9g} 1 {level:.9g} ]")
+
+    def levels(self, code, cal):
+        """Pin source levels for a code and a cal state."""
         if not 0 <= code <= 7:
             raise MeasurementError(f"code {code} outside 0 to 7")
-        if code != self.code:
-            for bit in range(3):
-                level = self.vdd if code >> bit & 1 else 0.0
-                self.session.command(f"alter vtrim{bit} dc = {level}")
-            self.code = code
+        levels = {f"vtrim{bit}": self.vdd if code >> bit & 1 else 0.0 for bit in range(3)}
+        levels["vcal"] = self.vdd if cal else 0.0
+        return levels
 
-    def decide(self, code, difference):
+    def apply(self, code, cal=False):
+        """Every pin set again, whatever it was left at."""
+        for source, level in self.levels(code, cal).items():
+            self.hold(source, level)
+        self.code, self.cal = code, cal
+
+    def set_code(self, code, cal=False):
+        if code != self.code or cal != self.cal:
+            old = self.levels(self.code, self.cal)
+            for source, level in self.levels(code, cal).items():
+                if level != old[source]:
+                    self.hold(source, level)
+            self.code, self.cal = code, cal
+
+    def decide(self, code, difference, cal=False):
         """True when dout is 1 after one strobe from a settled operating point."""
-        self.set_code(code)
+        self.set_code(code, cal)
         self.session.command(f"alter vdifference dc = {difference:.9g}")
         wave = self.session.transient("0.5n", f"{READ_AT:g}", ["v(dout)", "v(xcore.latp)", "v(xcore.latn)"])
         self.decisions += 1
@@ -83,16 +111,16 @@ class Core:
         self.session.command("op")
         return {name: float(self.session.vector(name)[0]) for name in vectors}
 
-    def check(self, code):
-        """A 0, a 1 and a 0 at +-10 mV from one transient: correct count, slowest valid time and
-        the mean supply current over it."""
+    def check(self, code, maximum="0.1n"):
+        """A 0, a 1 and a 0 at +-10 mV from one transient, cal low: correct count, slowest valid
+        time and the mean supply current over it."""
         self.set_code(code)
         self.session.command("alter vdifference dc = 0")
         volts = CHECK_V
         self.session.command(f"alter vcheck pwl = [ 0 {-volts} 0.6u {-volts} 0.601u {volts} 1.6u {volts} "
                              f"1.601u {-volts} ]")
-        # A fine maximum step, because the identification compares delays that differ by a few ps.
-        wave = self.session.transient("0.1n", "2.45u", ["v(strobe)", "v(dout)", "i(vsupply)"], "0.1n")
+        # The default fine step serves the identification, which compares delays a few ps apart.
+        wave = self.session.transient("0.1n", "2.45u", ["v(strobe)", "v(dout)", "i(vsupply)"], maximum)
         self.session.command("alter vcheck pwl = [ 0 0 1 0 ]")
         time = wave["time"]
         edges = list(strobe_edges(time, wave["v(strobe)"], self.vdd)[:3])

@@ -5,6 +5,7 @@ import re
 import numpy as np
 
 LIBRARY = os.environ.get("NGSPICE_LIBRARY", "libngspice.so.0")
+COMMAND_LIMIT = 1000
 ERROR = re.compile(r"^(stderr )?(error|fatal)\b|\berror:|not found|could not find|singular matrix|timestep too small",
                    re.IGNORECASE)
 
@@ -43,6 +44,8 @@ class Session:
         library = ctypes.CDLL(LIBRARY)
         library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         library.ngSpice_Command.argtypes = [ctypes.c_char_p]
+        library.ngSpice_SetBkpt.argtypes = [ctypes.c_double]
+        library.ngSpice_SetBkpt.restype = ctypes.c_bool
         # Keep the callbacks referenced, or ctypes frees them under ngspice.
         self._callbacks = (_SEND_CHAR(self._on_text), _SEND_STAT(lambda *_: 0), _EXIT(self._on_exit))
         library.ngSpice_Init(self._callbacks[0], self._callbacks[1], self._callbacks[2], None, None, None, None)
@@ -62,6 +65,9 @@ class Session:
         return 0
 
     def command(self, text, check_errors=True):
+        # ngspice cuts a command line at 1023 characters and runs the rest as another command.
+        if len(text) > COMMAND_LIMIT:
+            raise SimulationError(f"command of {len(text)} characters: ngspice would cut it")
         start = len(self.output)
         status = self.library.ngSpice_Command(text.encode())
         new = self.output[start:]
@@ -83,3 +89,30 @@ class Session:
         self.command("destroy all", check_errors=False)
         self.command(f"tran {step} {stop}" + (f" 0 {maximum}" if maximum else ""))
         return {name: self.vector(name) for name in ["time"] + list(vectors)}
+
+    # PAUSED TRANSIENT
+    def start(self, step, stop, maximum):
+        """A transient that runs until its first pause, or to its end."""
+        self.command("destroy all", check_errors=False)
+        self.command(f"tran {step} {stop} 0 {maximum}")
+
+    def pause_at(self, time):
+        """The running transient halts at its first time point past time; earlier halts are dropped."""
+        self.command("delete all", check_errors=False)
+        self.command(f"stop when time > {time:.9g}")
+
+    def breakpoint(self, time):
+        """A time point exactly at time, for a source corner added while the transient is halted:
+        ngspice arms a PWL corner only from the corner before it."""
+        if not self.library.ngSpice_SetBkpt(time):
+            raise SimulationError(f"ngspice refused a breakpoint at {time:g} s")
+
+    def resume(self):
+        self.command("resume")
+
+    def finish(self):
+        self.command("delete all", check_errors=False)
+        self.command("resume")
+
+    def now(self):
+        return float(self.vector("time")[-1])

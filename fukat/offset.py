@@ -1,3 +1,5 @@
+import math
+
 WINDOW_V = 0.080
 BISECTION_DECISIONS = 11
 CODE_BITS = (4, 2, 1)
@@ -5,11 +7,6 @@ CODE_BITS = (4, 2, 1)
 
 class MeasurementError(ValueError):
     pass
-
-
-def dither_v(temp_c):
-    """Search input: half the typical step plus its mismatch allowance, PTAT like the step."""
-    return 3.9e-3 * (temp_c + 273.15) / 300.0
 
 
 def bisect_offset(decide, window=WINDOW_V, decisions=BISECTION_DECISIONS):
@@ -31,12 +28,12 @@ def bisect_offset(decide, window=WINDOW_V, decisions=BISECTION_DECISIONS):
     return 0.5 * (low + high)
 
 
-def search_code(decide, dither):
-    """Set the code bits from the top; keep a bit when the input +dither still decides 1."""
+def search_code(keep):
+    """Set the code bits from the top, starting from code 4; keep(trial) says whether a bit stays."""
     code = 0
     for bit in CODE_BITS:
         trial = code | bit
-        if decide(trial, dither):
+        if keep(trial):
             code = trial
     return code
 
@@ -46,3 +43,15 @@ def local_steps(offsets):
     if len(offsets) != 8:
         raise MeasurementError(f"expected eight codes, got {len(offsets)}")
     return [later - earlier for earlier, later in zip(offsets, offsets[1:])]
+
+
+def half_step(offsets, cal_low, cal_high):
+    """Offset that cal removes at one code, and its ratio to half the mean step of the eight codes."""
+    steps = local_steps(offsets)
+    if not all(math.isfinite(value) for value in list(offsets) + [cal_low, cal_high]):
+        raise MeasurementError("offsets must be finite")
+    mean = sum(steps) / len(steps)
+    if not mean > 0:
+        raise MeasurementError(f"the offset does not rise with the code: mean step {mean * 1e3:.3f} mV")
+    half = cal_low - cal_high
+    return half, half / (mean / 2)

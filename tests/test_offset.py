@@ -39,27 +39,31 @@ def code_law(mismatch, step=0.007):
     return lambda code: mismatch + step * (code - 3.5)
 
 
+def keep_with_cal(law, step=0.007):
+    """Zero input with cal high: the bit stays when the offset, half a step lower, is negative."""
+    return lambda code: 0.0 > law(code) - step / 2
+
+
 @pytest.mark.parametrize("mismatch", [-0.0150, -0.0039, 0.0, 0.0061, 0.0149])
-def test_search_rounds_to_window(mismatch):
+def test_search_rounds_to_the_nearest_code(mismatch):
     law = code_law(mismatch)
-    dither = offset.dither_v(27.0)
-    code = offset.search_code(lambda code, volts: volts > law(code), dither)
-    assert dither - 0.007 <= law(code) < dither or code in (0, 7)
-    assert abs(law(code)) <= 0.0045
+    code = offset.search_code(keep_with_cal(law))
+    assert -0.0035 <= law(code) < 0.0035
+
+
+def test_search_starts_from_code_4_and_sets_bits_from_the_top():
+    trials = []
+    offset.search_code(lambda code: trials.append(code) or code < 5)
+    assert trials == [4, 6, 5]
+    trials.clear()
+    offset.search_code(lambda code: trials.append(code) or code < 2)
+    assert trials == [4, 2, 1]
 
 
 def test_search_is_monotonic_in_mismatch():
-    dither = offset.dither_v(27.0)
-    codes = [offset.search_code(lambda code, volts: volts > code_law(m / 1000)(code), dither)
-             for m in range(-25, 26)]
+    codes = [offset.search_code(keep_with_cal(code_law(m / 1000))) for m in range(-25, 26)]
     assert codes == sorted(codes, reverse=True)
     assert codes[0] == 7 and codes[-1] == 0
-
-
-def test_dither_is_ptat():
-    assert offset.dither_v(26.85) == pytest.approx(3.9e-3, rel=1e-6)
-    assert offset.dither_v(70.0) == pytest.approx(4.46e-3, abs=0.01e-3)
-    assert offset.dither_v(0.0) == pytest.approx(3.55e-3, abs=0.01e-3)
 
 
 def test_local_steps():
@@ -67,3 +71,30 @@ def test_local_steps():
     assert steps == pytest.approx([0.001] * 7)
     with pytest.raises(offset.MeasurementError):
         offset.local_steps([0.0] * 7)
+
+
+EIGHT = [0.007 * (code - 3.5) for code in range(8)]
+
+
+def test_half_step_known_answer():
+    half, ratio = offset.half_step(EIGHT, 0.00175, -0.00175)
+    assert half == pytest.approx(0.0035)
+    assert ratio == pytest.approx(1.0)
+    assert offset.half_step(EIGHT, 0.0035, -0.0035)[1] == pytest.approx(2.0)
+
+
+def test_half_step_keeps_its_sign():
+    half, ratio = offset.half_step(EIGHT, -0.00175, 0.00175)
+    assert half == pytest.approx(-0.0035)
+    assert ratio == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("offsets, low, high", [
+    (EIGHT[:7], 0.001, -0.001),
+    (EIGHT[::-1], 0.001, -0.001),
+    (EIGHT, float("nan"), -0.001),
+    (EIGHT[:6] + [float("nan"), EIGHT[7]], 0.001, -0.001),
+])
+def test_half_step_refuses_missing_or_garbled_offsets(offsets, low, high):
+    with pytest.raises(offset.MeasurementError):
+        offset.half_step(offsets, low, high)
