@@ -10,8 +10,8 @@ from fukat.core import Core, write_deck  # noqa: E402
 GAIN_STEP_V = 2e-3
 
 
-def preamp_gain(core, code, centre):
-    core.set_code(code)
+def preamp_gain(core, code, centre, cal=False):
+    core.set_code(code, cal)
     outputs = []
     for volts in (centre - GAIN_STEP_V, centre + GAIN_STEP_V):
         core.session.command(f"alter vdifference dc = {volts:.9g}")
@@ -25,17 +25,26 @@ def main():
     deck = write_deck(run.folder / "span.sp", run)
     core = Core(deck, run.vdd, run.folder / "ngspice.log")
 
+    # CODES, CAL LOW
     offsets = [offset.bisect_offset(lambda volts: core.decide(code, volts)) for code in range(8)]
     steps = offset.local_steps(offsets)
 
+    # CAL AT CODE 4
+    calibrated = offset.bisect_offset(lambda volts: core.decide(4, volts, cal=True))
+    half, ratio = offset.half_step(offsets, offsets[4], calibrated)
+
     for code, value in enumerate(offsets):
         print(f"offset_code{code}_mv = {value * 1e3:.3f}")
+    print(f"offset_code4_cal_mv = {calibrated * 1e3:.3f}")
     print(f"down_mv = {-offsets[0] * 1e3:.3f}")
     print(f"up_mv = {offsets[7] * 1e3:.3f}")
     print(f"step_max_mv = {max(steps) * 1e3:.3f}")
     print(f"step_min_mv = {min(steps) * 1e3:.3f}")
+    print(f"half_step_mv = {half * 1e3:.3f}")
+    print(f"half_step_ratio = {ratio:.3f}")
     for code in (0, 4, 7):
         print(f"gain_code{code} = {preamp_gain(core, code, offsets[code]):.3f}")
+    print(f"gain_code4_cal_high = {preamp_gain(core, 4, calibrated, cal=True):.3f}")
 
 
 if __name__ == "__main__":
