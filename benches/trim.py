@@ -38,11 +38,12 @@ def main():
     print(f"check_correct = {correct}")
     if correct == 3:
         print(f"check_valid_ns = {valid * 1e9:.3f}")
-    for bit, (trial, decisions) in zip(offset.CODE_BITS, search.votes):
-        print(f"bit{bit.bit_length() - 1}_code = {trial}")
-        print(f"bit{bit.bit_length() - 1}_ones = {sum(decisions)}")
+    for bit, (trial, decisions), line in zip(offset.CODE_BITS, search.votes, at_votes):
+        name = f"bit{bit.bit_length() - 1}"
+        print(f"{name}_code = {trial}")
+        print(f"{name}_ones = {sum(decisions)}")
+        print(f"{name}_pbias_mv = {line * 1e3:.3f}")
         print(f"note: code {trial} with cal high decided {''.join(str(int(d)) for d in decisions)}")
-    print(f"pbias_votes_mv = {at_votes * 1e3:.3f}")
     print(f"pbias_peak_mv = {peak * 1e3:.3f}")
     print(f"note: noise seed {seed}, {search.noise.std() * 1e3:.3f} mV rms over {search.noise.size} periods")
 

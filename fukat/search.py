@@ -195,12 +195,12 @@ class RunningSearch:
         return code
 
     def bias_departures(self):
-        """pbias against its value at the start: at the counted decisions and at any time after the first change."""
+        """pbias against its value at the start: at each step's counted decisions, and at any time
+        after the first change."""
         time, line = self.waves["time"], self.waves[BIAS_LINE]
         settled = float(line[0])
-        counted = [edge for step in self.steps for edge in step.edges]
-        later = time[time >= self.steps[0].change]
-        return departure(time, line, settled, counted), departure(time, line, settled, later)
+        steps = [departure(time, line, settled, step.edges) for step in self.steps[:len(self.votes)]]
+        return steps, departure(time, line, settled, time[time >= self.steps[0].change])
 
     def save(self, path):
         names = ["time"] + SAVED

@@ -210,6 +210,8 @@ class Comparator:
         time = np.append(np.arange(0, self.time, 5e-9), self.time)
         if name == "time":
             return time
+        if name == search.BIAS_LINE:
+            return 0.7 + 0.05 * (time > 0.7e-6) - 0.08 * (time > 20.7e-6)
         if name != "v(dout)":
             return np.full_like(time, 0.7)
         changes = sorted({corner for times, _ in self.pwl.values() for corner in times if 0 < corner < 1.0})
@@ -270,3 +272,10 @@ def test_search_that_stops_early_fails():
 def test_search_refuses_too_little_noise():
     with pytest.raises(MeasurementError):
         search.RunningSearch(Core(None, VDD, session=Comparator(0.0)), np.zeros(10))
+
+
+def test_bias_line_departures_per_step_from_its_starting_level():
+    runner, _ = run_search(Comparator(0.0033))
+    steps, peak = runner.bias_departures()
+    assert steps == pytest.approx([0.05, 0.05, -0.03])
+    assert peak == pytest.approx(0.05)
