@@ -8,8 +8,8 @@ from fukat import kit, offset  # noqa: E402
 from fukat.core import Core, write_deck  # noqa: E402
 from fukat.search import START_CODE, RunningSearch, noise_points, search_noise  # noqa: E402
 
-# The check decisions' valid time is judged against 20 ns, so a 0.5 ns step is ample here.
-CHECK_STEP = "0.5n"
+# The check decisions' valid time is judged against 20 ns; a 1 ns step moves it by 0.03 ns at tt.
+CHECK_STEP = "1n"
 
 
 def main():

@@ -8,7 +8,7 @@ from .decisions import judge, strobe_edges
 from .offset import MeasurementError
 
 STROBE_AT = 100e-9
-READ_AT = 400e-9
+READ_AT = 250e-9  # 150 ns after the strobe; bisections at ss_cold read the same as at 400 ns
 CHECK_V = 0.010
 SOURCE_OHMS = 5e3
 COMMON_MODE = 0.9
