@@ -83,6 +83,46 @@ Preamp and CAT
   stretch figure stays open (pending item trimmed-stretch); it needs a fourth trim bit or a
   step that does not track the reference current over temperature.
 
+Calibration pin and trim search
+-------------------------------
+
+* **Half unit from the step devices.** cal switches a stack of twelve w=1 l=8 devices, two step
+  stacks in series, off the outn side and an equal stack onto the outp side. It lowers the
+  offset at code 4 by 3.75 mV at tt, against half the mean step of 3.66 mV (ratio 1.02; 1.02 at
+  ss_cold and 1.03 at ff_hot), and the preamp gain is 2.48 with cal high and with cal low.
+* **Span down lost a quarter step.** With cal low the half unit sits on outn, so every code's
+  zero-mismatch offset rose by about s/4 (1.8 mV at tt). Code 0 now reaches −21.0 mV at ss_cold
+  against −22.6 mV before, still above 20 mV but with less room for the extracted core. The
+  search trims this systematic offset like any other.
+* **Search on the running circuit.** The trim bench runs one transient from an operating point at
+  code 4 with cal low. It raises cal, then changes the code for each bit, always 100 ns after the
+  strobe falls, and counts the decisions on the fourth to tenth rising edges after the change.
+  ngspice halts after each step's last counted decision, the bench reads dout, gives the pins
+  new PWL corners in the future and resumes, so no operating point is taken between bits. The
+  search takes 30.4 us of circuit time, and a whole sample about 40 s at tt on one core.
+* **PWL corners added while halted are skipped.** ngspice arms a PWL source's next corner only
+  when it reaches the one before, so corners written during a halt were stepped over. Each new
+  corner is also set as a breakpoint through the shared library.
+* **Long commands are cut.** ngspice cuts a command line at 1023 characters and runs the rest as
+  another command, which first showed up as a noise source stuck at 1 V. The noise PWL is written
+  into the deck, and the session refuses commands over 1000 characters.
+* **Input noise per decision.** The noise bench's estimate (0.37 to 0.42 mV rms) already refers
+  the preamp's and the latch's noise to one decision, so the bench applies one seeded Gaussian
+  value per strobe period, changed half a period before its edge, at 0.42 mV rms. White noise at
+  the pins would be filtered by the preamp and act far smaller.
+* **Bias line upset by the search.** At tt the rise of cal lifts pbias by 66 mV, and 26 to 28 mV
+  are left at the first counted decision. Going from code 4 to 2 connects six step stacks
+  (288 um2 of gate) and disconnects six, which lifts pbias by 341 mV; 231 to 236 mV are left at
+  the first counted decision and nbias sits 200 mV low. The votes after that change follow the
+  upset rather than the trim, and all four samples picked code 3, including one whose offset at
+  code 4 (3.56 mV) was already inside the half step. A one-off search on that sample with a
+  60-period wait let pbias settle and picked code 4. The calibration gates need a line that the
+  reference loop does not carry (pending item search-bias-settling).
+* **Decisions read 150 ns after the strobe.** The fresh-operating-point decisions of the offset
+  bisection were read 300 ns after the strobe. Reading at 150 ns gives the same offsets at tt and
+  ss_cold and saves a quarter of the bisection time. A strobe only 20 ns after the operating
+  point moved the offset by 0.7 mV, so the strobe stays 100 ns after it.
+
 StrongARM and SR latch
 ----------------------
 

@@ -96,9 +96,9 @@ the first whole circuit that the README names.
    * - R12
      - No residual margin left at ff_hot.
      - medium
-     - Dither b = 3.9 mV × T/300 K.
+     - Dither b = 3.9 mV × T/300 K at first; it is retired for the cal pin (S2).
      - trim bench; tests/test_offset.py
-     - yes (−3.71 to 4.26 mV at ff_hot)
+     - yes with the dither (−3.71 to 4.26 mV at ff_hot); with cal, tt only so far (V1)
    * - S1
      - A few millivolts of mirror mismatch between the tail and the bleeds starves the diode
        loads, and no row sees it.
@@ -112,7 +112,29 @@ the first whole circuit that the README names.
      - The search needs +b between inp and inn, which the macro's user cannot apply, so the trim
        row passes only with a bench-made input.
      - medium
-     - Open. A half-step bleed device switched in by a calibration pin during the search would
-       let it work at zero input; it changes the macro's pins.
-     - pending item trim-search-input
-     - no
+     - The cal pin moves half a unit of bleed from the outn side to the outp side during the
+       search, which lowers the offset by half a step at zero input.
+     - span bench (half_step_mv, half_step_ratio); trim bench
+     - yes (ratio 1.02 at tt and ss_cold, 1.03 at ff_hot)
+   * - V1
+     - A trim or cal change upsets the bias line for microseconds, and a bench that decides from
+       a fresh operating point cannot see it.
+     - high
+     - The trim bench runs the search on the running circuit at the strobe rate with a wait of
+       four strobe periods after each change, and prints pbias at each step's counted decisions.
+       The stiffer line for the calibration gates is still open.
+     - trim bench (bit2_pbias_mv, bit1_pbias_mv, bit0_pbias_mv); tests/test_search.py
+     - no (pbias 231 to 236 mV off after code 4 to 2 at tt; pending item search-bias-settling)
+   * - V2
+     - Half a unit of bleed added on one side for the search changes the gain.
+     - medium
+     - cal moves the half unit between the sides, so the total bleed stays the same.
+     - span bench (gain_code4 with cal low, gain_code4_cal_high)
+     - yes (2.479 and 2.480 at tt)
+   * - V4
+     - Decision noise is left out of the residual.
+     - medium
+     - Each bit is the majority of seven decisions, and the trim bench adds seeded input noise of
+       0.42 mV rms, one value per decision.
+     - trim bench; tests/test_search.py
+     - built; not judged yet, because the bias-line upset decides the search (V1)
