@@ -99,7 +99,7 @@ Calibration pin and trim search
   strobe falls, and counts the decisions on the fourth to tenth rising edges after the change.
   ngspice halts after each step's last counted decision, the bench reads dout, gives the pins
   new PWL corners in the future and resumes, so no operating point is taken between bits. The
-  search takes 30.4 us of circuit time, and a whole sample about 40 s at tt on one core.
+  search takes 30.4 us of circuit time, and a whole sample takes 39 to 44 s at tt, 36 s at ss_cold and 42 s at ff_hot on one core.
 * **PWL corners added while halted are skipped.** ngspice arms a PWL source's next corner only
   when it reaches the one before, so corners written during a halt were stepped over. Each new
   corner is also set as a breakpoint through the shared library.

@@ -83,7 +83,7 @@ and the corner figure from the second.
 | reference start-up to 2% | ≤ 2 us | 9.6 us | 9.6 us (ss_cold, before cal) | G, A | no |
 | reference loop gain | ≤ 0.8 | 0.41 | 0.43 (ss_cold) | G, A | yes |
 | virtual rails while off | ≤ 0.1 V | 2.8 mV | 3.2 mV (ff_hot) | G, A | yes |
-| decisions at ±10 mV on every trim sample | 3 of 3, ≤ 20 ns | 3, 3.1 ns | 3, 4.6 ns (ss_cold, zero mismatch) | E, H | yes |
+| decisions at ±10 mV on every trim sample | 3 of 3, ≤ 20 ns | 3, 3.1 ns | 3, 4.7 ns (ss_cold, zero mismatch) | E, H | yes |
 | input-referred noise, estimate (preamp .noise, latch noise over its integration time referred through the preamp gain) | ≤ 1 mV rms (stretch) | 0.37 mV | 0.42 mV (ff_hot, before cal) | G, A | yes |
 | code 3 to 4 step spread, 100 samples | ≤ 0.9 mV at 3 sigma | 1.40 mV | not run | D | no |
 | model against transistors, sequencer bench, reset test, flow | | | | | not built |
