@@ -12,8 +12,8 @@ WAIT_PERIODS = 4  # decisions count again from this rising strobe edge after a t
 VOTES = 7
 PERIOD = 1e-6
 PIN_EDGE = 1e-9
-# The noise bench's input-referred estimate is 0.38 mV at tt and 0.42 mV at ff_hot; the largest
-# is applied at every corner.
+# The noise bench's input-referred estimate is 0.37 to 0.42 mV over the corners; the largest is
+# applied at every corner.
 NOISE_RMS_V = 0.42e-3
 # Pins move 100 ns after the strobe falls and noise 50 ns before that, both clear of any
 # decision. dout is read 300 ns after its edge, while the SR latch holds it.
@@ -169,7 +169,8 @@ class RunningSearch:
         for source, level in self.core.levels(trial, True).items():
             if level != self.level(source):
                 self.changes[source].append((step.change, level))
-                self.session.command(f"alter {source} pwl = {pwl_text(pin_points(self.start[source], self.changes[source]))}")
+                points = pin_points(self.start[source], self.changes[source])
+                self.session.command(f"alter {source} pwl = {pwl_text(points)}")
                 self.session.breakpoint(step.change)
                 self.session.breakpoint(step.change + PIN_EDGE)
         self.session.pause_at(step.pause)
