@@ -10,7 +10,8 @@ Xheader_ref vdda enable vdd_ref 0 fukat_header
 Xheader_pre vdda enable vdd_pre 0 fukat_header
 Xbias vdda vdd_ref 0 enable nbias pbias fukat_bias
 
-* CODE 4
+* CODE 4, CAL LOW
+Vcal cal 0 0
 Vtrim0 trim0 0 0
 Vtrim1 trim1 0 0
 Vtrim2 trim2 0 {vdd}
@@ -20,7 +21,7 @@ Vdifference difference 0 0
 Bpositive inp 0 V=0.9+0.5*v(difference)
 Bnegative inn 0 V=0.9-0.5*v(difference)
 
-Xpreamp vdda vdd_pre 0 enable inp inn outp outn nbias pbias trim0 trim1 trim2 fukat_preamp
+Xpreamp vdda vdd_pre 0 enable inp inn outp outn nbias pbias trim0 trim1 trim2 cal fukat_preamp
 
 * CORNER
 Btemperature temperature 0 V=temper

@@ -529,12 +529,12 @@ class Band:
 # PREAMP NETLIST
 # Kept in step with netlist/fukat_preamp.spice by hand; LVS catches a slip.
 PREAMP_PORTS = ["vdda", "vdd_pre", "vssa", "en_pre", "inp", "inn", "outp", "outn", "nbias", "pbias",
-                "trim0", "trim1", "trim2"]
+                "trim0", "trim1", "trim2", "cal"]
 BLEED_SOURCE = "vdd_pre"
 BLEED_GATE = "pbias"
 DEPTH = 6                                                  # devices in series in a CAT unit
-CAT_LEFT = ["dummy", "n2", "p2", "n1", "p1", "n2", "p2", "n0", "dummy"]   # bottom to top
-CAT_RIGHT = ["dummy", "p2", "n2", "p1", "n1", "p2", "n2", "p0", "dummy"]
+CAT_LEFT = ["dummy", "n2", "p2", "n1", "p1", "n2", "p2", "n0", "nhalf1", "nhalf2", "dummy"]   # bottom to top
+CAT_RIGHT = ["dummy", "p2", "n2", "p1", "n1", "p2", "n2", "p0", "phalf1", "phalf2", "dummy"]
 FINGERS = ["fingern0", "fingern1", "fingern2", "fingerp0", "fingerp1", "fingerp2"]
 
 # drain, gate, source, length; every one w=0.42
@@ -543,6 +543,7 @@ SMALL_NFETS = [
     ("fingern0", "trim0", "pbias", 0.5), ("fingern1", "trim1", "pbias", 0.5), ("fingern2", "trim2", "pbias", 0.5),
     ("fingerp0", "trim0_b", "pbias", 0.5), ("fingerp1", "trim1_b", "pbias", 0.5), ("fingerp2", "trim2_b", "pbias", 0.5),
     ("enable_b", "en_pre", "vssa", 0.5), ("outp", "enable_b", "vssa", 1.0), ("outn", "enable_b", "vssa", 1.0),
+    ("cal_b", "cal", "vssa", 0.5), ("halfn", "cal_b", "pbias", 0.5), ("halfp", "cal", "pbias", 0.5),
 ]
 SMALL_PFETS = [
     ("trim0_b", "trim0", "vdda", 0.5), ("trim1_b", "trim1", "vdda", 0.5), ("trim2_b", "trim2", "vdda", 0.5),
@@ -553,6 +554,8 @@ SMALL_PFETS = [
     ("fingerp1", "trim1", "pbias", 0.5), ("fingerp1", "trim1_b", "vdd_pre", 0.5),
     ("fingerp2", "trim2", "pbias", 0.5), ("fingerp2", "trim2_b", "vdd_pre", 0.5),
     ("enable_b", "en_pre", "vdda", 0.5),
+    ("cal_b", "cal", "vdda", 0.5), ("halfn", "cal", "pbias", 0.5), ("halfn", "cal_b", "vdd_pre", 0.5),
+    ("halfp", "cal_b", "pbias", 0.5), ("halfp", "cal", "vdd_pre", 0.5),
 ]
 
 
@@ -595,7 +598,7 @@ def draw_preamp(layout):
 
     # TAIL
     band = Band(core)
-    tap_strip(core, band, "p", 0.3, 86.0, 0.2, "vssa")
+    tap_strip(core, band, "p", 0.3, 100.0, 0.2, "vssa")
     tail = core.transistors("n", left + 0.5, 1.3, 1.0, 16, 0.45, ["nbias"] * 5)
     tail_bar = tail.bar_y(+1)
     for index in range(5):
@@ -613,7 +616,7 @@ def draw_preamp(layout):
     # right heads, and so are B1 and B2.
     band = Band(core)
     base = top + 0.6
-    tap_strip(core, band, "p", 0.3, 86.0, base, "vssa")
+    tap_strip(core, band, "p", 0.3, 100.0, base, "vssa")
     segment_y = [base + 1.3 + index for index in range(4)]
     heads = [core.resistor(left + 2.5 * index, y, 47.5) for index, y in enumerate(segment_y)]
     for (head, _), y, net in zip(heads, segment_y, ("sourcep", "sourcen", "tail", "tail")):
@@ -630,7 +633,7 @@ def draw_preamp(layout):
     # Islands A B B A, each two fingers w=2 with a dummy at either end; A is XINP, B is XINN.
     band = Band(core)
     base = top + 0.6
-    tap_strip(core, band, "p", 0.3, 86.0, base, "vssa")
+    tap_strip(core, band, "p", 0.3, 100.0, base, "vssa")
     pair_y = base + 1.6
     x = left
     cover(core, "n", left - 0.225, left - 0.225 + 4 * (4 * 2.45 + 0.45) + 3 * 0.6, pair_y, pair_y + 2.0)
@@ -697,27 +700,32 @@ def draw_preamp(layout):
     bands.append(band)
 
     # CAT ARRAY
-    # Two columns of nine rows, dummies top and bottom. Units alternate outn and outp side along
-    # each column and across the columns. Each unit is six w=1 l=8 pfets on one diffusion; only
-    # the end strips are contacted, so the five nodes inside stay apart. The drains face each
-    # other across a channel holding the outn and outp columns, and the sources lie on the outer
-    # edges. Each finger net has a met1 column over one gate of every unit, the same gate in both
-    # columns counted from the channel.
+    # Two mirrored columns: the drains face each other across a channel that holds the outn,
+    # vdd_pre and outp columns, and the sources lie on the outer edges. Units alternate outn and
+    # outp side along each column and across the channel. Only the end strips of a unit are
+    # contacted, so the nodes inside stay apart. Each finger net has a met1 column over one gate of
+    # every unit, the same gate in both columns counted from the channel.
     band = Band(core)
     array_y = []
     y = top + 1.0
-    for level in range(9):
+    for level in range(len(CAT_LEFT)):
         array_y.append(y)
-        y += 2.1 + (1.2 if level == 3 else 0.0)
+        y += 2.1 + (1.2 if level == 4 else 0.0)
     pitch = 8 + 0.45
     left_x = left + 0.5
-    right_x = left_x + DEPTH * pitch + 2.4
-    channel = left_x + DEPTH * pitch + 1.2
-    columns = {"outn": channel - 0.4, "outp": channel + 0.4}
+    right_x = left_x + DEPTH * pitch + 3.2
+    channel = left_x + DEPTH * pitch + 1.6
+    columns = {"outn": channel - 0.8, BLEED_SOURCE: channel, "outp": channel + 0.8}
+    column_bottom = {"outn": array_y[0], "outp": array_y[0]}
     finger_x = {}
     for column, (order, mirrored, x0) in enumerate(((CAT_LEFT, False, left_x), (CAT_RIGHT, True, right_x))):
+        inward = -1 if mirrored else 1
+        for index, net in enumerate(FINGERS):
+            finger_x[(column, net)] = x0 + pitch * (DEPTH - index - 0.5 if mirrored else index + 0.5)
+        half_x = finger_x[(column, FINGERS[0])] + 2.0 * inward
         for level, name in enumerate(order):
             dummy = name == "dummy"
+            half = name[1:] in ("half1", "half2")
             count = DEPTH
             unit = core.transistors("p", x0, array_y[level], 1.0, 8, 0.45, [name] * count,
                                     contacted=None if dummy else {0, count})
@@ -725,11 +733,10 @@ def draw_preamp(layout):
             for index in range(count):
                 core.finger_to(unit, index, bar)
             core.box(POLY, unit.gates[0] - 4, bar - BAR / 2, unit.gates[-1] + 4, bar + BAR / 2)
-            drain = unit.strips[0] if mirrored else unit.strips[-1]
-            for index, net in enumerate(FINGERS):
-                offset = DEPTH - index - 0.5 if mirrored else index + 0.5
-                finger_x.setdefault((column, net), x0 + pitch * offset)
-            core.strip_to_metal(unit, count if mirrored else 0)
+            inner = unit.strips[0] if mirrored else unit.strips[-1]
+            outer = unit.strips[-1] if mirrored else unit.strips[0]
+            if not half:
+                core.strip_to_metal(unit, count if mirrored else 0)
             if dummy:
                 # every strip, gate and end on the source, so LVS drops all six
                 core.box(LI, unit.strips[0] - 0.085, unit.mid - 0.085, unit.strips[-1] + 0.085, unit.mid + 0.085)
@@ -738,20 +745,32 @@ def draw_preamp(layout):
                 core.box(LI, x - 0.085, unit.mid, x + 0.085, bar + 0.175)
                 core.npc_box(x - 0.185, bar - 0.185, x + 0.185, bar + 0.185)
                 continue
-            side, bit = name[0], name[1]
-            x = finger_x[(column, f"finger{side}{bit}")]
+            side = name[0]
+            x = half_x if half else finger_x[(column, f"finger{side}{name[1]}")]
             core.square(LICON, x, bar, CUT)
             core.box(LI, x - 0.085, bar - 0.165, x + 0.085, bar + 0.165)
             core.npc_box(x - 0.185, bar - 0.185, x + 0.185, bar + 0.185)
             core.mcon(x, bar)
-            # The left column's drain runs sit above the centre line and the right column's below,
-            # because the runs of one level cross each other in the channel.
+
+            # A half unit is twelve in series, folded over two rows: the lower row's inner end is
+            # the drain, the upper row's inner end the source, and the outer ends meet on li
+            # under the source column.
             net = "outn" if side == "n" else "outp"
+            if name.endswith("half2"):
+                net = BLEED_SOURCE
+                core.box(LI, outer - 0.085, array_y[level - 1] + 0.5, outer + 0.085, unit.mid)
+                column_bottom.setdefault(BLEED_SOURCE, unit.mid - 0.5)
+
+            # The left column's inner runs sit above the centre line and the right column's
+            # below, because the runs of one level cross each other in the channel.
             column_x = columns[net]
-            y = unit.mid + (-0.28 if mirrored else 0.28)
-            core.box(LI, min(drain, column_x) - 0.165, y - 0.085, max(drain, column_x) + 0.165, y + 0.085)
+            y = unit.mid - 0.28 * inward
+            core.box(LI, min(inner, column_x) - 0.165, y - 0.085, max(inner, column_x) + 0.165, y + 0.085)
             core.box(LI, column_x - 0.165, y - 0.165, column_x + 0.165, y + 0.165)
             core.mcon(column_x, y)
+        half_net = "halfn" if column == 0 else "halfp"
+        core.box(MET1, half_x - 0.16, array_y[len(order) - 3] + 1.3, half_x + 0.16, array_y[-1] + 1.5)
+        band.stub(half_x, array_y[-1] + 1.5, half_net)
         edge = (x0 + DEPTH * pitch) if mirrored else x0
         core.box(MET1, edge - 0.13, array_y[0], edge + 0.13, array_y[-1] + 1.0)
         band.stub(edge, array_y[-1] + 1.0, BLEED_SOURCE)
@@ -759,11 +778,11 @@ def draw_preamp(layout):
         core.box(MET1, x - 0.16, array_y[0] + 1.0, x + 0.16, array_y[-1] + 1.5)
         band.stub(x, array_y[-1] + 1.5, net)
     for net, x in columns.items():
-        core.box(MET1, x - 0.16, array_y[0], x + 0.16, array_y[-1] + 1.0)
+        core.box(MET1, x - 0.16, column_bottom[net], x + 0.16, array_y[-1] + 1.0)
         band.stub(x, array_y[-1] + 1.0, net)
 
     # n-tap across the middle of the array, within 15 um of every unit
-    tap_y = array_y[3] + 2.0
+    tap_y = array_y[4] + 2.0
     core.tap("n", 0.6, tap_y, right_x + DEPTH * pitch + 0.9, tap_y + 0.34)
     core.mcon(1.0, tap_y + 0.17)
     core.box(MET1, 1.0 - 0.16, tap_y, 1.0 + 0.16, array_y[-1] + 1.0)
