@@ -150,7 +150,7 @@ limit is the regeneration share of the 20 ns decision budget at ss_cold.
 Preamp
 ------
 
-The cell is 128.6 um wide and 89.8 um tall (11,548 um2). The devices take the left 107 um and the
+The cell is 132.6 um wide and 101.0 um tall (13,393 um2). The devices take the left 111 um and the
 met3 spines the rest. From the bottom up it holds:
 
 .. list-table::
@@ -167,8 +167,8 @@ met3 spines the rest. From the bottom up it holds:
        each row 2.5 um right of the one below so that every head has a free column for its stub.
        A1 and A2 are joined on met1 at their right heads, and so are B1 and B2
    * - small nfets
-     - right of the resistors, the trim and enable inverters, the pass devices and the output
-       clamps, one island each with its gate contact above
+     - right of the resistors, the trim, cal and enable inverters, the pass devices and the
+       output clamps, one island each with its gate contact above
    * - input pair
      - four islands A B B A (A is XINP, B is XINN), each two w=2 l=2 fingers on a shared drain with
        a dummy at either end tied to the source
@@ -177,7 +177,7 @@ met3 spines the rest. From the bottom up it holds:
        AABBBBAA in w=2 fingers with a dummy at each end, and the pfets of the inverters and
        switches, one island each
    * - CAT array
-     - two columns of nine units with an n-tap across the middle, described below
+     - two columns of eleven rows with an n-tap across the middle, described below
 
 The n-well covers the bleed row and the array and is tied to vdda by both n-tap strips. Every
 port is labelled on its met3 spine.
@@ -201,8 +201,8 @@ CAT array
 
 Each unit is six w=1 l=8 pfets in series on one diffusion. Only the two end strips are contacted,
 so the five nodes inside stay separate nets, and the six gates meet on a poly bar above the unit.
-The units sit in two mirrored columns, drains facing a channel that holds the outn and outp met1
-columns and sources on the outer edges:
+The units sit in two mirrored columns, drains facing a channel that holds the outn, vdd_pre and
+outp met1 columns, and sources on the outer edges:
 
 .. list-table::
    :header-rows: 1
@@ -235,13 +235,23 @@ columns and sources on the outer edges:
      - n0
      - p0
    * - 9
+     - nh, lower row
+     - ph, lower row
+   * - 10
+     - nh, upper row
+     - ph, upper row
+   * - 11
      - dummy
      - dummy
 
-Here n2 is a unit of bit 2 on the outn side (fingern2) and p2 one on the outp side. Units alternate
+Here n2 is a unit of bit 2 on the outn side (fingern2) and p2 one on the outp side. nh and ph are
+the half units on halfn and halfp, each twelve devices in series folded over two rows: the lower
+row's inner end is the drain, the upper row's inner end the source, which reaches the vdd_pre
+column in the channel, and the two outer ends meet on li under the source column. Units alternate
 sides along each column and across the channel, so each bit's outn and outp units are neighbours.
 Each finger net has a met1 column over the same gate of every unit, counted from the channel, and
-a unit's bar is contacted only under its own column. The dummies have every strip contacted and
+a unit's bar is contacted only under its own column. The half units' column lies 2 um inside
+the fingern0 column. The dummies have every strip contacted and
 tied with the gates to the source, so LVS drops all six of their devices.
 
 The drain runs of one level cross each other in the channel, so the left column's runs sit 0.28 um
@@ -251,7 +261,7 @@ Checks
 ~~~~~~
 
 ``signoff run signoff/fukat_preamp.toml`` ends with SIGNOFF PASS. It finds zero DRC errors with the
-kit's KLayout deck (one thread) and with Magic's full rules, and LVS matches 134 devices and 13
+kit's KLayout deck (one thread) and with Magic's full rules, and LVS matches 167 devices and 14
 ports after parallel fingers and series resistor segments are merged and the dummies dropped.
 ``signoff extract signoff/fukat_preamp.toml fukat_preamp`` repeats the match in about 2 s.
 The planted fault ``layout_cat_finger`` draws the lowest outn-side unit of bit 2 with five fingers,
@@ -267,23 +277,23 @@ extracts, is:
      - Wiring capacitance (fF)
      - Largest parts (fF)
    * - outp, outn
-     - 77.4, 83.8
-     - outp to outn 17.8, to vdda 17.4 and 13.8
+     - 81.3, 87.9
+     - outp to outn 18.3, to vdda 17.8 and 14.4
    * - inp, inn
-     - 24.5, 23.3
-     - to their own source 9.9 and 9.3, inp to inn 8.1
+     - 24.6, 23.4
+     - to their own source 10.0 and 9.4, inp to inn 8.2
    * - pbias
-     - 65.7
-     - to trim2_b 13.0, to fingern0 10.7, to vdda 9.9
+     - 75.9
+     - to trim2_b 13.3, to fingern0 10.8, to vdda 10.6
    * - nbias
-     - 33.9
+     - 34.1
      - to vssa 26.9, to tail 6.9
 
 Gain
 ~~~~
 
-The preamp bench biases the preamp from the reference block behind two headers, holds code 4 and
-takes the differential gain from a ±2 mV sweep at 0.9 V common mode. The limit is the 2 to 3 of
+The preamp bench biases the preamp from the reference block behind two headers, holds code 4
+with cal low and takes the differential gain from a ±2 mV sweep at 0.9 V common mode. The limit is the 2 to 3 of
 the budget.
 
 .. list-table::
@@ -294,16 +304,16 @@ the budget.
      - Extracted
      - Output common mode, extracted (V)
    * - tt
-     - 2.40
-     - 2.40
-     - 0.88
+     - 2.51
+     - 2.52
+     - 0.89
    * - ss_cold
-     - 2.40
-     - 2.41
+     - 2.51
+     - 2.52
      - 0.65
    * - ff_hot
-     - 2.40
-     - 2.39
+     - 2.52
+     - 2.50
      - 1.15
 
 A first drawing with each main bleed split into two 3.8 um fingers gave a gain of 5.6 to 7.6. The

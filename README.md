@@ -98,7 +98,7 @@ level of 3.54, 8.36 and 1.79 ns after extraction at tt, ss_cold and ff_hot, agai
 macro's rows still simulate its schematic.
 
 The preamp with its CAT is drawn and signed off alone by `signoff/fukat_preamp.toml`: zero DRC
-errors in both rule sets, LVS matched, and a gain at code 4 of 2.40, 2.41 and 2.39 after
+errors in both rule sets, LVS matched, and a gain at code 4 of 2.52, 2.52 and 2.50 after
 extraction at tt, ss_cold and ff_hot, against 2 to 3. Its outputs carry about 80 fF of wiring, far
 above the schematic's estimate. The macro's rows still simulate the preamp's schematic too. The
 core layout notes in doc/ give the arrangement and the extracted capacitances of both cells.
