@@ -537,39 +537,41 @@ CAT_LEFT = ["dummy", "n2", "p2", "n1", "p1", "n2", "p2", "n0", "nhalf1", "nhalf2
 CAT_RIGHT = ["dummy", "p2", "n2", "p1", "n1", "p2", "n2", "p0", "phalf1", "phalf2", "dummy"]
 FINGERS = ["fingern0", "fingern1", "fingern2", "fingerp0", "fingerp1", "fingerp2"]
 
-# drain, gate, source, length; every one w=0.42
+# drain, gate, source, width, length
 SMALL_NFETS = [
-    ("trim0_b", "trim0", "vssa", 0.5), ("trim1_b", "trim1", "vssa", 0.5), ("trim2_b", "trim2", "vssa", 0.5),
-    ("fingern0", "trim0", "pbias", 0.5), ("fingern1", "trim1", "pbias", 0.5), ("fingern2", "trim2", "pbias", 0.5),
-    ("fingerp0", "trim0_b", "pbias", 0.5), ("fingerp1", "trim1_b", "pbias", 0.5), ("fingerp2", "trim2_b", "pbias", 0.5),
-    ("enable_b", "en_pre", "vssa", 0.5), ("outp", "enable_b", "vssa", 1.0), ("outn", "enable_b", "vssa", 1.0),
-    ("cal_b", "cal", "vssa", 0.5), ("halfn", "cal_b", "pbias", 0.5), ("halfp", "cal", "pbias", 0.5),
+    ("trim0_b", "trim0", "vssa", 0.42, 0.5), ("trim1_b", "trim1", "vssa", 0.42, 0.5), ("trim2_b", "trim2", "vssa", 0.42, 0.5),
+    ("fingern0", "trim0", "pbias", 0.42, 0.5), ("fingern1", "trim1", "pbias", 0.42, 0.5), ("fingern2", "trim2", "pbias", 0.42, 0.5),
+    ("fingerp0", "trim0_b", "pbias", 0.42, 0.5), ("fingerp1", "trim1_b", "pbias", 0.42, 0.5), ("fingerp2", "trim2_b", "pbias", 0.42, 0.5),
+    ("enable_b", "en_pre", "vssa", 0.42, 0.5), ("outp", "enable_b", "vssa", 0.42, 1.0), ("outn", "enable_b", "vssa", 0.42, 1.0),
+    ("cal_b", "cal", "vssa", 0.42, 0.5), ("halfn", "cal_b", "pbias", 0.42, 0.5), ("halfp", "cal", "pbias", 0.42, 0.5),
 ]
 SMALL_PFETS = [
-    ("trim0_b", "trim0", "vdda", 0.5), ("trim1_b", "trim1", "vdda", 0.5), ("trim2_b", "trim2", "vdda", 0.5),
-    ("fingern0", "trim0_b", "pbias", 0.5), ("fingern0", "trim0", "vdd_pre", 0.5),
-    ("fingern1", "trim1_b", "pbias", 0.5), ("fingern1", "trim1", "vdd_pre", 0.5),
-    ("fingern2", "trim2_b", "pbias", 0.5), ("fingern2", "trim2", "vdd_pre", 0.5),
-    ("fingerp0", "trim0", "pbias", 0.5), ("fingerp0", "trim0_b", "vdd_pre", 0.5),
-    ("fingerp1", "trim1", "pbias", 0.5), ("fingerp1", "trim1_b", "vdd_pre", 0.5),
-    ("fingerp2", "trim2", "pbias", 0.5), ("fingerp2", "trim2_b", "vdd_pre", 0.5),
-    ("enable_b", "en_pre", "vdda", 0.5),
-    ("cal_b", "cal", "vdda", 0.5), ("halfn", "cal", "pbias", 0.5), ("halfn", "cal_b", "vdd_pre", 0.5),
-    ("halfp", "cal_b", "pbias", 0.5), ("halfp", "cal", "vdd_pre", 0.5),
+    ("trim0_b", "trim0", "vdda", 0.42, 0.5), ("trim1_b", "trim1", "vdda", 0.42, 0.5), ("trim2_b", "trim2", "vdda", 0.42, 0.5),
+    ("fingern0", "trim0_b", "pbias", 0.42, 0.5), ("fingern0", "trim0", "vdd_pre", 0.42, 0.5),
+    ("fingern1", "trim1_b", "pbias", 0.42, 0.5), ("fingern1", "trim1", "vdd_pre", 0.42, 0.5),
+    ("fingern2", "trim2_b", "pbias", 0.42, 0.5), ("fingern2", "trim2", "vdd_pre", 0.42, 0.5),
+    ("fingerp0", "trim0", "pbias", 0.42, 0.5), ("fingerp0", "trim0_b", "vdd_pre", 0.42, 0.5),
+    ("fingerp1", "trim1", "pbias", 0.42, 0.5), ("fingerp1", "trim1_b", "vdd_pre", 0.42, 0.5),
+    ("fingerp2", "trim2", "pbias", 0.42, 0.5), ("fingerp2", "trim2_b", "vdd_pre", 0.42, 0.5),
+    ("enable_b", "en_pre", "vdda", 0.42, 0.5),
+    ("cal_b", "cal", "vdda", 0.42, 0.5), ("halfn", "cal", "pbias", 0.42, 0.5), ("halfn", "cal_b", "vdd_pre", 0.42, 0.5),
+    ("halfp", "cal_b", "pbias", 0.42, 0.5), ("halfp", "cal", "vdd_pre", 0.42, 0.5),
 ]
 
 
 def small_row(core, band, kind, x, y0, devices):
     """Each device on its own island with its gate contact above; returns the right edge."""
     start = x - 0.225
-    for drain, gate, source, length in devices:
-        row = core.transistors(kind, x, y0, 0.42, length, 0.45, [gate])
+    top = y0
+    for drain, gate, source, width, length in devices:
+        row = core.transistors(kind, x, y0, width, length, 0.45, [gate])
+        top = max(top, row.top)
         head_x, head_y = core.gate_head(row, 0, +1)
         band.strip(row, 0, source)
         band.strip(row, 1, drain)
         band.stub(head_x, head_y, gate, contact=True)
         x = row.right + 0.4 + 0.225
-    cover(core, kind, start, row.right, y0, row.top)
+    cover(core, kind, start, row.right, y0, top)
     return x
 
 
