@@ -12,22 +12,29 @@ Vhold en_ref enable 0 $ raised to vdd for the operating point of the loop gain
 * REFERENCE DOMAIN
 Xheader vdda_ref en_ref vdd_ref 0 fukat_header
 Cref vdd_ref 0 1p
-Xbias vdda_ref vdd_ref 0 en_ref nbias pbias fukat_bias
-Xwires vdda_ref vdd_ref 0 en_ref nbias pbias fukat_bias_wires
+Xbias vdda_ref vdd_ref 0 en_ref nbias fukat_bias
+Xwires vdda_ref vdd_ref 0 en_ref nbias fukat_bias_wires
 
 * PREAMP LOAD
-* The real preamp at trim code 4 loads pbias with its bleed CAT gates.
+* The real preamp at trim code 4 loads nbias with its tail and bleed line, and drives its own
+* bleed line from nbias.
 Vpreen en_pre 0 {vdd}
 Vtrim2 trim2 0 {vdd}
 Vtrim1 trim1 0 0
 Vtrim0 trim0 0 0
 Vcm common 0 0.9
 Xpreheader vdda_pre en_pre vdd_pre 0 fukat_header
-Xpreamp vdda_pre vdd_pre 0 en_pre common common outp outn nbias pbias trim0 trim1 trim2 fukat_preamp
-Xprewires vdda_pre vdd_pre 0 en_pre common common outp outn nbias pbias trim0 trim1 trim2 fukat_preamp_wires
+Xpreamp vdda_pre vdd_pre 0 en_pre common common outp outn nbias trim0 trim1 trim2 fukat_preamp
+Xprewires vdda_pre vdd_pre 0 en_pre common common outp outn nbias trim0 trim1 trim2 fukat_preamp_wires
 
 * MEASURED UNITS
-XUNIT unit pbias vdd_pre vdda_pre sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* One CAT step stack on the preamp's bleed line, as the preamp builds it, and one tail unit.
+XUNIT1 unit1 xpreamp.pbleed vdda_pre vdda_pre sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUNIT2 unit2 xpreamp.pbleed unit1 vdda_pre sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUNIT3 unit3 xpreamp.pbleed unit2 vdda_pre sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUNIT4 unit4 xpreamp.pbleed unit3 vdda_pre sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUNIT5 unit5 xpreamp.pbleed unit4 vdda_pre sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XUNIT6 unit xpreamp.pbleed unit5 vdda_pre sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vunit unit 0 {vdd-1}
 XTAIL tail nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vtail tail 0 0.5
@@ -39,9 +46,9 @@ Vreplica replica 0 0.036
 * LOOP BREAK
 * The core's mirror gate is internal, so the loop gain comes from the impedance at pbias
 * with the loop closed and with n1 held at AC ground: T = 1 - Zdead/Zclosed.
-Iinject 0 pbias dc 0 ac 1
+Iinject 0 xbias.pbias dc 0 ac 1
 Ckill xbias.n1 0 1f
-.nodeset v(pbias)={vdd-1.1} v(nbias)=0.7 v(xbias.n1)=0.35 v(xbias.kick)=0
+.nodeset v(xbias.pbias)={vdd-1.1} v(nbias)=0.7 v(xbias.n1)=0.35 v(xbias.kick)=0
 
 .control
 set num_threads=1
@@ -56,25 +63,19 @@ meas tran off_current avg i(vref) from=0.5u to=0.95u
 let rvalue = 0.036/(-i(vreplica)[0])
 let ut = 1.380649e-23*($temp+273.15)/1.602177e-19
 let itheory = ut*log(4)/rvalue
+* A step stack is designed to carry 0.08 of the reference current.
+let unit_share = 0.08
 let ratio_tail = tail_final/itheory
-let ratio_bleed = bleed_final/itheory
+let ratio_bleed = bleed_final/(unit_share*itheory)
 let current = tail_final*1e9
 echo "current_na = $&current"
 echo "note: R $&rvalue ohm, UT*ln4/R $&itheory A, tail $&ratio_tail, bleed $&ratio_bleed of it, off current $&off_current A"
 
-let tail_low = 0.98*tail_final
-let tail_high = 1.02*tail_final
-let bleed_low = 0.98*bleed_final
-let bleed_high = 1.02*bleed_final
-let t1 = -1
-let t2 = -1
-let t3 = -1
-let t4 = -1
-meas tran t1 when itail=tail_low cross=last
-meas tran t2 when itail=tail_high cross=last
-meas tran t3 when ibleed=bleed_low cross=last
-meas tran t4 when ibleed=bleed_high cross=last
-let settled = max(max(t1, t2), max(t3, t4))
+* Last instant outside the 2% band. Neither current has to overshoot, so no crossing of the
+* upper edge is required.
+let tail_out = abs(itail - tail_final) gt 0.02*tail_final
+let bleed_out = abs(ibleed - bleed_final) gt 0.02*bleed_final
+let settled = max(vecmax(tail_out*time), vecmax(bleed_out*time))
 let error = max(abs(ratio_tail - 1), abs(ratio_bleed - 1))
 let start = (settled - 1.001e-6)*1e6
 if error < 0.2
@@ -95,12 +96,12 @@ op
 let op_ratio = v(xbias.source)/{$startup}.rvalue/{$startup}.itheory
 set oppoint = $curplot
 ac dec 20 10 100meg
-let zclosed = v(pbias)
+let zclosed = v(xbias.pbias)
 let n1closed = vecmax(abs(v(xbias.n1)))
 set closed = $curplot
 alter ckill 1
 ac dec 20 10 100meg
-let zdead = v(pbias)
+let zdead = v(xbias.pbias)
 let n1dead = vecmax(abs(v(xbias.n1)))
 let loop = abs(1 - zdead/{$closed}.zclosed)
 let peak = vecmax(loop)

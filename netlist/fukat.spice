@@ -15,13 +15,13 @@ Xwires_pre vdda en_pre vdd_pre vssa fukat_header_wires
 Xwires_lat vdda en_lat vdd_lat vssa fukat_header_wires
 
 * SIGNAL PATH
-Xbias vdda vdd_ref vssa en_ref nbias pbias fukat_bias
-Xpreamp vdda vdd_pre vssa en_pre inp inn prep pren nbias pbias trim0 trim1 trim2 fukat_preamp
+Xbias vdda vdd_ref vssa en_ref nbias fukat_bias
+Xpreamp vdda vdd_pre vssa en_pre inp inn prep pren nbias trim0 trim1 trim2 fukat_preamp
 Xlatch vdda vdd_lat vssa en_lat strobe prep pren latp latn fukat_latch
 Xsrlatch vdda vdd_lat vssa en_lat latp latn dout fukat_srlatch
 
-Xwires_bias vdda vdd_ref vssa en_ref nbias pbias fukat_bias_wires
-Xwires_preamp vdda vdd_pre vssa en_pre inp inn prep pren nbias pbias trim0 trim1 trim2 fukat_preamp_wires
+Xwires_bias vdda vdd_ref vssa en_ref nbias fukat_bias_wires
+Xwires_preamp vdda vdd_pre vssa en_pre inp inn prep pren nbias trim0 trim1 trim2 fukat_preamp_wires
 Xwires_latch vdda vdd_lat vssa en_lat strobe prep pren latp latn fukat_latch_wires
 Xwires_srlatch vdda vdd_lat vssa en_lat latp latn dout fukat_srlatch_wires
 .ends

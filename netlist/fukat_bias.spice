@@ -1,4 +1,4 @@
-.subckt fukat_bias vdda vdd_ref vssa en_ref nbias pbias
+.subckt fukat_bias vdda vdd_ref vssa en_ref nbias
 
 * CORE
 * lvt at w/l = 40 keeps the pair in weak inversion, where the kit's body effect comes closest to UT*ln4
@@ -20,7 +20,7 @@ XDIODEN nbias nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 p
 * START-UP
 * kick is precharged from vdda while en_ref is low and pulls pbias down once en_ref rises.
 * The first current into nbias discharges it, so the start-up draws nothing while running.
-XKICK pbias kick arm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKICK pbias kick arm vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XARM arm en_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ no path while held
 XSENSE kick nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPRESET kick en_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -1,4 +1,4 @@
-.subckt fukat_preamp vdda vdd_pre vssa en_pre inp inn outp outn nbias pbias trim0 trim1 trim2
+.subckt fukat_preamp vdda vdd_pre vssa en_pre inp inn outp outn nbias trim0 trim1 trim2
 
 * CAT SIZES
 * A narrow pfet at l=8 carries far more current per micron than the w=4 unit, so binary weights
@@ -8,6 +8,40 @@
 .param main_width=7.6 ; main bleed about 320 nA at tt
 .param step_ad={0.29*step_width} step_pd={2*step_width+0.58}
 .param main_ad={0.29*main_width} main_pd={2*main_width+0.58}
+
+* BLEED LINE
+* The bleed gates (about 4 pF) hang on pbleed, outside the reference's loop. A replica step
+* device sets the level, and an nfet follower holds the line, so the line's source impedance is
+* 1/gm of a weak-inversion follower rather than that of a pfet diode.
+XLINE_REPLICA replica replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a step device, so pbleed tracks the stacks
+XLINE_MIRROR follow replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feeds the level shift with the replica's own current
+XLINE_SHIFT follow follow replica vssa sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; copy of one follower
+XLINE_REFSINK replica nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one reference unit for the replica and the shift
+XLINE_FOLLOW1 vdda follow pbleed vssa sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; weak inversion at 140 nA each
+XLINE_FOLLOW2 vdda follow pbleed vssa sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLINE_FOLLOW3 vdda follow pbleed vssa sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XLINE_SINK1 sinkon1 nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two reference units
+XLINE_SINKON1 pbleed en_pre sinkon1 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch only
+XLINE_SINK2 sinkon2 nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLINE_SINKON2 pbleed en_pre sinkon2 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLINE_HOLD pbleed en_pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; bleeds off while the preamp is off
+
+* CLAMP
+* The follower only sources current. A trim change or the first pull from vdda leaves the line
+* high, so a comparator on a two-device step stack switches in an nbias copy of several uA until
+* the line is within about 20 mV of its level.
+XCLAMP_SENSE1 clampsense pbleed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half a replica current at the level
+XCLAMP_SENSE2 sense pbleed clampsense vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP_REF1 sense nbias clampref1 vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; five units in series set the trip
+XCLAMP_REF2 clampref1 nbias clampref2 vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP_REF3 clampref2 nbias clampref3 vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP_REF4 clampref3 nbias clampref4 vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP_REF5 clampref4 nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP_HOLD sense en_pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; no floating comparator node while off
+XCLAMP_INVP kick sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
+XCLAMP_INVN kick sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCLAMP_SWITCH pbleed kick kickpull vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch only
+XCLAMP_PULL kickpull nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short, so several uA with little gate on nbias
 
 * TAIL
 XTAIL1 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; five reference units, 1.0 uA
@@ -27,52 +61,52 @@ XDIODEP outp outp vdd_pre vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 p
 XDIODEN outn outn vdd_pre vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BLEED CAT ON OUTN, TRUE CODE
-XBLEEDN_MAIN outn pbias vdd_pre vdda sky130_fd_pr__pfet_01v8 w={main_width} l=8 ad={main_ad} as={main_ad} pd={main_pd} ps={main_pd} ; with 3.5 steps about 0.38 uA, leaving 0.11 uA for the diode
+XBLEEDN_MAIN outn pbleed vdda vdda sky130_fd_pr__pfet_01v8 w={main_width} l=8 ad={main_ad} as={main_ad} pd={main_pd} ps={main_pd} ; with 3.5 steps about 0.38 uA, leaving 0.11 uA for the diode
 
 * BLEED CAT ON OUTP, INVERTED CODE
-XBLEEDP_MAIN outp pbias vdd_pre vdda sky130_fd_pr__pfet_01v8 w={main_width} l=8 ad={main_ad} as={main_ad} pd={main_pd} ps={main_pd} ; same CAT as outn
+XBLEEDP_MAIN outp pbleed vdda vdda sky130_fd_pr__pfet_01v8 w={main_width} l=8 ad={main_ad} as={main_ad} pd={main_pd} ps={main_pd} ; same CAT as outn
 
 * CAT STACKS, TYPED OUT BY fukat_preamp_cat.py
 * outn, true code
-XBLEEDN_BIT0A1 bleedn0a_1 fingern0 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT0A1 bleedn0a_1 fingern0 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT0A2 bleedn0a_2 fingern0 bleedn0a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT0A3 bleedn0a_3 fingern0 bleedn0a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT0A4 bleedn0a_4 fingern0 bleedn0a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT0A5 bleedn0a_5 fingern0 bleedn0a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT0A6 outn fingern0 bleedn0a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
-XBLEEDN_BIT1A1 bleedn1a_1 fingern1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1A1 bleedn1a_1 fingern1 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1A2 bleedn1a_2 fingern1 bleedn1a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1A3 bleedn1a_3 fingern1 bleedn1a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1A4 bleedn1a_4 fingern1 bleedn1a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1A5 bleedn1a_5 fingern1 bleedn1a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1A6 outn fingern1 bleedn1a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_BIT1B1 bleedn1b_1 fingern1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT1B1 bleedn1b_1 fingern1 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1B2 bleedn1b_2 fingern1 bleedn1b_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1B3 bleedn1b_3 fingern1 bleedn1b_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1B4 bleedn1b_4 fingern1 bleedn1b_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1B5 bleedn1b_5 fingern1 bleedn1b_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT1B6 outn fingern1 bleedn1b_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
-XBLEEDN_BIT2A1 bleedn2a_1 fingern2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2A1 bleedn2a_1 fingern2 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2A2 bleedn2a_2 fingern2 bleedn2a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2A3 bleedn2a_3 fingern2 bleedn2a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2A4 bleedn2a_4 fingern2 bleedn2a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2A5 bleedn2a_5 fingern2 bleedn2a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2A6 outn fingern2 bleedn2a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_BIT2B1 bleedn2b_1 fingern2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2B1 bleedn2b_1 fingern2 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2B2 bleedn2b_2 fingern2 bleedn2b_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2B3 bleedn2b_3 fingern2 bleedn2b_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2B4 bleedn2b_4 fingern2 bleedn2b_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2B5 bleedn2b_5 fingern2 bleedn2b_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2B6 outn fingern2 bleedn2b_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_BIT2C1 bleedn2c_1 fingern2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2C1 bleedn2c_1 fingern2 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2C2 bleedn2c_2 fingern2 bleedn2c_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2C3 bleedn2c_3 fingern2 bleedn2c_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2C4 bleedn2c_4 fingern2 bleedn2c_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2C5 bleedn2c_5 fingern2 bleedn2c_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2C6 outn fingern2 bleedn2c_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_BIT2D1 bleedn2d_1 fingern2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_BIT2D1 bleedn2d_1 fingern2 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2D2 bleedn2d_2 fingern2 bleedn2d_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2D3 bleedn2d_3 fingern2 bleedn2d_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2D4 bleedn2d_4 fingern2 bleedn2d_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
@@ -80,45 +114,45 @@ XBLEEDN_BIT2D5 bleedn2d_5 fingern2 bleedn2d_4 vdda sky130_fd_pr__pfet_01v8 w={st
 XBLEEDN_BIT2D6 outn fingern2 bleedn2d_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
 * outp, inverted code
-XBLEEDP_BIT0A1 bleedp0a_1 fingerp0 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT0A1 bleedp0a_1 fingerp0 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT0A2 bleedp0a_2 fingerp0 bleedp0a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT0A3 bleedp0a_3 fingerp0 bleedp0a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT0A4 bleedp0a_4 fingerp0 bleedp0a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT0A5 bleedp0a_5 fingerp0 bleedp0a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT0A6 outp fingerp0 bleedp0a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
-XBLEEDP_BIT1A1 bleedp1a_1 fingerp1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1A1 bleedp1a_1 fingerp1 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1A2 bleedp1a_2 fingerp1 bleedp1a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1A3 bleedp1a_3 fingerp1 bleedp1a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1A4 bleedp1a_4 fingerp1 bleedp1a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1A5 bleedp1a_5 fingerp1 bleedp1a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1A6 outp fingerp1 bleedp1a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_BIT1B1 bleedp1b_1 fingerp1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT1B1 bleedp1b_1 fingerp1 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1B2 bleedp1b_2 fingerp1 bleedp1b_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1B3 bleedp1b_3 fingerp1 bleedp1b_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1B4 bleedp1b_4 fingerp1 bleedp1b_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1B5 bleedp1b_5 fingerp1 bleedp1b_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT1B6 outp fingerp1 bleedp1b_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
-XBLEEDP_BIT2A1 bleedp2a_1 fingerp2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2A1 bleedp2a_1 fingerp2 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2A2 bleedp2a_2 fingerp2 bleedp2a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2A3 bleedp2a_3 fingerp2 bleedp2a_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2A4 bleedp2a_4 fingerp2 bleedp2a_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2A5 bleedp2a_5 fingerp2 bleedp2a_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2A6 outp fingerp2 bleedp2a_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_BIT2B1 bleedp2b_1 fingerp2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2B1 bleedp2b_1 fingerp2 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2B2 bleedp2b_2 fingerp2 bleedp2b_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2B3 bleedp2b_3 fingerp2 bleedp2b_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2B4 bleedp2b_4 fingerp2 bleedp2b_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2B5 bleedp2b_5 fingerp2 bleedp2b_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2B6 outp fingerp2 bleedp2b_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_BIT2C1 bleedp2c_1 fingerp2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2C1 bleedp2c_1 fingerp2 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2C2 bleedp2c_2 fingerp2 bleedp2c_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2C3 bleedp2c_3 fingerp2 bleedp2c_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2C4 bleedp2c_4 fingerp2 bleedp2c_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2C5 bleedp2c_5 fingerp2 bleedp2c_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2C6 outp fingerp2 bleedp2c_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_BIT2D1 bleedp2d_1 fingerp2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_BIT2D1 bleedp2d_1 fingerp2 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2D2 bleedp2d_2 fingerp2 bleedp2d_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2D3 bleedp2d_3 fingerp2 bleedp2d_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2D4 bleedp2d_4 fingerp2 bleedp2d_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
@@ -128,9 +162,8 @@ XBLEEDP_BIT2D6 outp fingerp2 bleedp2d_5 vdda sky130_fd_pr__pfet_01v8 w={step_wid
 * END OF CAT STACKS
 
 * TRIM BIT INVERTERS
-* These sit on vdda, not vdd_pre. With vdd_pre still off and pbias already live, an inverter on
-* vdd_pre would hold both gates of a finger's pass gate and pull-up low, which opens a path from
-* pbias into the dead rail.
+* These sit on vdda, not vdd_pre. The bleeds' sources and their pull-ups are on vdda, so the
+* switches must hold their state while vdd_pre is off.
 XSW_INVN0 trim0_b trim0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static
 XSW_INVP0 trim0_b trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSW_INVN1 trim1_b trim1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -139,26 +172,26 @@ XSW_INVN2 trim2_b trim2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 a
 XSW_INVP2 trim2_b trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FINGER SWITCHES, OUTN SIDE
-XSWN_PASSN0 fingern0 trim0 pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate nets only, minimum size
-XSWN_PASSP0 fingern0 trim0_b pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_PULL0 fingern0 trim0 vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_PASSN1 fingern1 trim1 pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_PASSP1 fingern1 trim1_b pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_PULL1 fingern1 trim1 vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_PASSN2 fingern2 trim2 pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_PASSP2 fingern2 trim2_b pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_PULL2 fingern2 trim2 vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PASSN0 fingern0 trim0 pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate nets only, minimum size
+XSWN_PASSP0 fingern0 trim0_b pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PULL0 fingern0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PASSN1 fingern1 trim1 pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PASSP1 fingern1 trim1_b pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PULL1 fingern1 trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PASSN2 fingern2 trim2 pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PASSP2 fingern2 trim2_b pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_PULL2 fingern2 trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * FINGER SWITCHES, OUTP SIDE
-XSWP_PASSN0 fingerp0 trim0_b pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PASSP0 fingerp0 trim0 pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PULL0 fingerp0 trim0_b vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PASSN1 fingerp1 trim1_b pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PASSP1 fingerp1 trim1 pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PULL1 fingerp1 trim1_b vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PASSN2 fingerp2 trim2_b pbias vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PASSP2 fingerp2 trim2 pbias vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PULL2 fingerp2 trim2_b vdd_pre vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSN0 fingerp0 trim0_b pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSP0 fingerp0 trim0 pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PULL0 fingerp0 trim0_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSN1 fingerp1 trim1_b pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSP1 fingerp1 trim1 pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PULL1 fingerp1 trim1_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSN2 fingerp2 trim2_b pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PASSP2 fingerp2 trim2 pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_PULL2 fingerp2 trim2_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OFF-STATE CLAMP
 XSW_ENINVN enable_b en_pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, always on

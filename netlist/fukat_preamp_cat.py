@@ -18,7 +18,7 @@ def stacks(side):
             stem = f"bleed{side}{bit}{copy.lower()}"
             for level in range(1, DEPTH + 1):
                 drain = output if level == DEPTH else f"{stem}_{level}"
-                source = "vdd_pre" if level == 1 else f"{stem}_{level - 1}"
+                source = "vdda" if level == 1 else f"{stem}_{level - 1}"
                 lines.append(f"XBLEED{side.upper()}_BIT{bit}{copy}{level} {drain} finger{side}{bit} {source} vdda "
                              + DEVICE)
         lines.append("")
