@@ -19,14 +19,14 @@ Cready ready 0 10f
 * TIA OUTPUT, 0.9 V COMMON MODE THROUGH 5 KOHM
 * PWL typed out by fukat/patterns.py: the wake pattern, each bit half a period before its edge
 Vdifference difference 0 pwl(
-+ 0.0000u -10m  7.0000u -10m  7.0010u 10m  8.0000u 10m  8.0010u -10m  9.0000u -10m
-+ 9.0010u 10m  11.0000u 10m  11.0010u -10m  13.0000u -10m  13.0010u 10m  14.0000u 10m
-+ 14.0010u -10m  15.0000u -10m  15.0010u 10m  18.0000u 10m  18.0010u -10m  20.0000u -10m
-+ 20.0010u 10m  21.0000u 10m  21.0010u -10m  22.0000u -10m  22.0010u 10m  25.0000u 10m
-+ 25.0010u -10m  27.0000u -10m  27.0010u 10m  28.0000u 10m  28.0010u -10m  30.0000u -10m
-+ 30.0010u 10m  31.0000u 10m  31.0010u -10m  32.0000u -10m  32.0010u 10m  34.0000u 10m
-+ 34.0010u -10m  35.0000u -10m  35.0010u 10m  36.0000u 10m  36.0010u -10m  37.0000u -10m
-+ 37.0010u 10m )
++ 0.0000u -10m  9.0000u -10m  9.0010u 10m  10.0000u 10m  10.0010u -10m  11.0000u -10m
++ 11.0010u 10m  13.0000u 10m  13.0010u -10m  15.0000u -10m  15.0010u 10m  16.0000u 10m
++ 16.0010u -10m  17.0000u -10m  17.0010u 10m  20.0000u 10m  20.0010u -10m  22.0000u -10m
++ 22.0010u 10m  23.0000u 10m  23.0010u -10m  24.0000u -10m  24.0010u 10m  27.0000u 10m
++ 27.0010u -10m  29.0000u -10m  29.0010u 10m  30.0000u 10m  30.0010u -10m  32.0000u -10m
++ 32.0010u 10m  33.0000u 10m  33.0010u -10m  34.0000u -10m  34.0010u 10m  36.0000u 10m
++ 36.0010u -10m  37.0000u -10m  37.0010u 10m  38.0000u 10m  38.0010u -10m  39.0000u -10m
++ 39.0010u 10m )
 Bpositive tia_p 0 V=0.9+0.5*v(difference)
 Bnegative tia_n 0 V=0.9-0.5*v(difference)
 Rpositive tia_p inp 5k
@@ -36,7 +36,8 @@ X1 vdda 0 vddd 0 inp inn strobe en trim0 trim1 trim2 dout ready fukat
 
 .control
 set num_threads=1
-tran 1n 40u 0 10n
-wrdata macro.txt v(strobe) v(en) v(ready) v(dout) v(x1.en_ref) v(x1.en_pre) v(x1.en_lat) v(x1.xcore.vdd_ref) v(x1.xcore.vdd_pre) v(x1.xcore.vdd_lat)
+* The run goes on past the pattern, so that the bias lines' settled values come from its end.
+tran 1n 48u 0 10n
+wrdata macro.txt v(strobe) v(en) v(ready) v(dout) v(x1.en_ref) v(x1.en_pre) v(x1.en_lat) v(x1.xcore.vdd_ref) v(x1.xcore.vdd_pre) v(x1.xcore.vdd_lat) v(x1.xcore.nbias) v(x1.xcore.xpreamp.pbleed) i(vanalog)
 .endc
 .end

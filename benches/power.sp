@@ -27,13 +27,11 @@ X1 vdda 0 vddd 0 inp inn strobe en trim0 trim1 trim2 dout ready fukat
 
 .control
 set num_threads=1
-* The ten periods are taken from 50 us: the preamp's enable lifts pbias through the bleed gates,
-* and the reference takes over 10 us to recover, drawing less meanwhile.
 tran 1n 60.2u 0 10n
 meas tran ready_at when v(ready)=v(half) rise=1
 meas tran supply avg i(vanalog) from=50u to=60u
 meas tran level avg v(vdda) from=50u to=60u
-if ready_at > 7.6u
+if ready_at > 9.6u
   echo "power: ready rose late, at $&ready_at"
 else
   let microwatts = -supply*level*1e6

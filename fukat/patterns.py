@@ -6,9 +6,9 @@ DIFFERENCE_V = 0.010
 PERIOD = 1e-6
 FIRST_STROBE = 0.5e-6
 ENABLE_AT = 1.2e-6
-# Rising strobe edges 1 and 2 after en synchronise it and edge 6 raises ready, so the
-# pattern's first bit is decided on edge 7.
-PATTERN_EDGE = FIRST_STROBE + 7 * PERIOD
+# Rising strobe edges 1 and 2 after en synchronise it and edge 8 raises ready, so the
+# pattern's first bit is decided on edge 9.
+PATTERN_EDGE = FIRST_STROBE + 9 * PERIOD
 DECIDE_COUNT = 200
 DECIDE_FIRST_EDGE = 5.5e-6
 WINDOW = 20e-9

@@ -11,7 +11,8 @@ module fukat_wake (
 );
 
     logic sync_first;
-    logic settle;  // third edge: the reference has one more period to start
+    logic settle;           // third edge, for the reference to start
+    logic [1:0] bias_wait;  // edges 6 and 7, for the bleed line to settle
 
     // SYNCHRONISER AND TIMELINE
     // en is asynchronous, so it clears every stage at once and is released through two flops.
@@ -22,6 +23,7 @@ module fukat_wake (
             settle     <= 1'b0;
             en_pre     <= 1'b0;
             en_lat     <= 1'b0;
+            bias_wait  <= 2'b00;
             ready      <= 1'b0;
         end else begin
             sync_first <= 1'b1;
@@ -29,7 +31,8 @@ module fukat_wake (
             settle     <= en_ref;
             en_pre     <= settle;
             en_lat     <= en_pre;
-            ready      <= en_lat;
+            bias_wait  <= {bias_wait[0], en_lat};
+            ready      <= bias_wait[1];
         end
     end
 
