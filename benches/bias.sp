@@ -63,8 +63,8 @@ meas tran off_current avg i(vref) from=0.5u to=0.95u
 let rvalue = 0.036/(-i(vreplica)[0])
 let ut = 1.380649e-23*($temp+273.15)/1.602177e-19
 let itheory = ut*log(4)/rvalue
-* A step stack is designed to carry 0.08 of the reference current.
-let unit_share = 0.08
+* A step stack carries 0.088 of the reference current by design.
+let unit_share = 0.088
 let ratio_tail = tail_final/itheory
 let ratio_bleed = bleed_final/(unit_share*itheory)
 let current = tail_final*1e9
