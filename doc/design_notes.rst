@@ -41,6 +41,51 @@ Reference
   17% left seven samples between 2.2 and 7.0 us, because after release the core settles to its
   own mismatched point. It was not installed. A start-up that never sets the DC point, such as a
   small internal pbias diode with a follower driving the line, is the remaining direction.
+* **Bleed line taken out of the loop.** The bleed gates now hang on their own line, pbleed,
+  inside the preamp. A replica step device (pfet w=1 l=8 at about 105 nA) sets the level and
+  three nfet followers (w=5 l=2, about 140 nA each, two nbias units as their sink) hold the line,
+  which carries about 4 pF of gate. The followers run at 4/3 of the level shift's current, which
+  puts pbleed 10 mV below the replica and gives the first cut's bleed currents (0.088 I_ref a step
+  stack at every corner). A comparator on a two-device step stack against five nbias units in
+  series switches in an nbias copy of a few uA while the line is more than 28 to 44 mV above its
+  level (ss_cold to ff_hot), because the followers only source current. The bleeds and their
+  pull-offs moved to vdda, so en_pre no longer kicks the line, and pbleed is held at vdda and its
+  sinks are switched off while en_pre is low. pbias now carries only the loop's own devices.
+  The line adds 0.67 uA, and the power bench gives the figure listed in the README.
+* **Diode on the bleed line (new design, attempt 1).** A pfet diode of six w=1 l=8 devices at
+  0.63 uA with a bang-bang clamp brought the bleed unit within 2% in 3.75 us at tt. The diode sat
+  at a Vsg of 1.1 V, so its gm was only I/115 mV and the line settled with a time constant of about
+  0.6 us, while the reference itself overshot by 80% after its start-up kick.
+* **Follower line with a shorter kick and a doubled nbias diode (new design, attempt 2).** The
+  start-up device at l=4 instead of l=1 stops pulling pbias down before the core overshoots, and two
+  nbias units settle nbias twice as fast. In a scratch deck with the bias bench's load, the tail
+  came within 2% in 1.46 us at tt, but with a clamp that tripped close to the line level the step
+  stack still needed 3.3 us at tt, 4.5 us at ss_cold and 2.3 us at ff_hot. A step stack is six devices
+  in series, and its own internal nodes settle with a time constant of about 0.3 us after a gate
+  step, so the unit current lags the line. The second nbias unit costs 0.21 uA, which put the power
+  bench at about 4.95 uW, so it was not kept.
+* **Follower line with a robust clamp (new design, attempt 3, installed).** With one nbias unit and
+  the clamp's trip moved well above the line level (see the next item), the bias bench gives 5.43, 6.66 and 4.49 us at tt, ss_cold and ff_hot, and 5.19 to 5.77 us on 20
+  mismatch samples at tt, against 2 us. The line now reaches 1 mV well before the first decision
+  after ready, so the row that matters for decisions holds, but the start-up row stays open. What
+  remains is the time to bring the core, nbias and the step stacks within 2% together. A start-up
+  that does not overshoot and a faster nbias are the next steps; both cost current that the power
+  budget no longer has.
+* **Trip point of the clamp.** With the sense stack against four nbias units the clamp tripped
+  only 1.7 mV above the line level at ss_cold, so a mismatch sample could switch it on at rest and
+  fight the followers. Five units in series put the trip at 28 mV (ss_cold) to 44 mV (ff_hot).
+* **Bleed currents 9% low.** With four followers at the level shift's current the line sat 2.6 mV
+  above the replica, and the w=1 replica carries less current per micron than the w=4 diode of the
+  first cut, so pbleed was 10 mV high. The step fell to 6.6 mV and the preamp gain to 1.7 at tt.
+  Three followers carry 4/3 of the shift's current and pull the line back to the first cut's level
+  (steps 7.27 to 7.42 mV, gain 2.39 to 2.40 at tt).
+* **Bleed line not settled at the first decision at ss_cold.** With ready on edge 6, pbleed was
+  still 3.2 mV off at the first decision, because the line forms only when en_pre rises at edge 4.
+  The sequencer now raises ready on edge 8, so the first decision is on edge 9.
+* **Start-up time measured from crossings.** The bias bench took the start-up time from the last
+  crossing of each edge of the 2% band. The step stack's current rises without overshoot, so the
+  upper edge was never crossed and the measurement failed. The bench now takes the last instant
+  outside the band.
 * **Current creep in the bias bench.** With the default trapezoidal method, a lone long-channel
   device on ideal sources showed its current creeping 3 to 10% over several microseconds after
   a gate step. The bias bench uses the gear method, under which the current is flat.
