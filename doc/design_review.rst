@@ -116,3 +116,52 @@ the first whole circuit that the README names.
        let it work at zero input; it changes the macro's pins.
      - pending item trim-search-input
      - no
+
+The bias line plan (bleed gates on a line of their own, driven outside the reference's loop) was
+reviewed the same way, by hand calculation. The findings that held are below, with how the
+circuit answers them and the runs of the bias line revision that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 20 8
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Met
+   * - B1
+     - A pfet diode of unit stacks drives the line with a time constant of 0.5 to 1 us, so code
+       4 to 3 needs 2.8 to 4.3 us to come within 1 mV.
+     - high
+     - No diode on the line. A replica step device sets the level and three nfet followers in
+       weak inversion hold the line; a clamp pulls large upward steps down.
+     - retrim bench at every corner (retrim.error_mv three periods after each change)
+     - yes (0.50 mV at ss_cold)
+   * - B2
+     - The line cannot be within 1 mV of its level at the first decision on edge 7.
+     - high
+     - ready moves to edge 8 and the first decision to edge 9, 8.3 us after en.
+     - macro bench at every corner (macro.bias_error_mv)
+     - yes (0.053 mV at ss_cold)
+   * - B3
+     - A clamp set at half a device current trips 40 to 67 mV above the level.
+     - medium
+     - The trip is set by a two-device sense stack against five nbias units in series and was
+       measured at 28, 35 and 44 mV (ss_cold, tt, ff_hot).
+     - retrim bench; operating-point sweep of the trip at each corner (design notes)
+     - yes
+   * - B4
+     - The clamp's comparator node floats in power-down, and the pull-down fights the hold.
+     - high
+     - A pfet on en_pre holds the comparator node at vdda, the pull-down is an nbias copy, and
+       the line's sinks are switched off while en_pre is low.
+     - pd bench at ff_hot
+     - yes (2.3 nA)
+   * - B5
+     - Bleed sources on vdda with their pull-offs on vdd_pre turn every deselected stack fully on.
+     - medium
+     - The pull-offs and the switch inverters are on vdda.
+     - pd bench; macro bench rail rows
+     - yes
