@@ -21,7 +21,7 @@ READ_AFTER = 0.3e-6
 NOISE_AFTER = 0.55e-6
 CHANGE_AFTER = 0.6e-6
 PAUSE_MARGIN = 20e-9
-BIAS_LINE = "v(xcore.pbias)"
+BIAS_LINE = "v(xcore.xpreamp.pbleed)"
 SAVED = ["v(strobe)", "v(dout)", BIAS_LINE, "v(xcore.nbias)", "v(xcore.prep)", "v(xcore.pren)",
          "v(trim0)", "v(trim1)", "v(trim2)", "v(cal)", "v(noise)"]
 
@@ -196,7 +196,7 @@ class RunningSearch:
         return code
 
     def bias_departures(self):
-        """pbias against its value at the start: at each step's counted decisions, and at any time
+        """The bleed line against its value at the start: at each step's counted decisions, and at any time
         after the first change."""
         time, line = self.waves["time"], self.waves[BIAS_LINE]
         settled = float(line[0])

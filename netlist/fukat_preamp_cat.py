@@ -15,7 +15,7 @@ def stack(name, stem, gate, output, depth, note=""):
     lines = []
     for level in range(1, depth + 1):
         drain = output if level == depth else f"{stem}_{level}"
-        source = "vdd_pre" if level == 1 else f"{stem}_{level - 1}"
+        source = "vdda" if level == 1 else f"{stem}_{level - 1}"
         lines.append(f"{name}{level} {drain} {gate} {source} vdda " + DEVICE + (note if level == 1 else ""))
     return lines
 

@@ -15,8 +15,8 @@ with the code.
                    │               │               │               │
                ┌───┴────┐ nbias ┌──┴──────┐ prep ┌─┴──────────┐ ┌──┴──────┐
  inp ─ 5k ───► │  beta  │──────►│ preamp  │─────►│ StrongARM  │►│ NOR SR  │──► dout
- inn ─ 5k ───► │ multi- │ pbias │ NMOS    │ pren │ PMOS input │►│ latch   │
-               │ plier  │──────►│ pair,   │─────►│ pair       │ │ + buffer│
+ inn ─ 5k ───► │ multi- │       │ NMOS    │ pren │ PMOS input │►│ latch   │
+               │ plier  │       │ pair,   │─────►│ pair       │ │ + buffer│
                └────────┘       │ CAT     │      └─────▲──────┘ └─────────┘
                                 └───▲─────┘          strobe
                                trim[2:0], cal
