@@ -8,7 +8,7 @@ Vanalog vdda 0 {vdd}
 Venable enable 0 {vdd}
 Xheader_ref vdda enable vdd_ref 0 fukat_header
 Xheader_pre vdda enable vdd_pre 0 fukat_header
-Xbias vdda vdd_ref 0 enable nbias pbias fukat_bias
+Xbias vdda vdd_ref 0 enable nbias fukat_bias
 
 * CODE 4, CAL LOW
 Vcal cal 0 0
@@ -21,7 +21,7 @@ Vdifference difference 0 0
 Bpositive inp 0 V=0.9+0.5*v(difference)
 Bnegative inn 0 V=0.9-0.5*v(difference)
 
-Xpreamp vdda vdd_pre 0 enable inp inn outp outn nbias pbias trim0 trim1 trim2 cal fukat_preamp
+Xpreamp vdda vdd_pre 0 enable inp inn outp outn nbias trim0 trim1 trim2 cal fukat_preamp
 
 * CORNER
 Btemperature temperature 0 V=temper

@@ -42,9 +42,9 @@ def main():
         name = f"bit{bit.bit_length() - 1}"
         print(f"{name}_code = {trial}")
         print(f"{name}_ones = {sum(decisions)}")
-        print(f"{name}_pbias_mv = {line * 1e3:.3f}")
+        print(f"{name}_pbleed_mv = {line * 1e3:.3f}")
         print(f"note: code {trial} with cal high decided {''.join(str(int(d)) for d in decisions)}")
-    print(f"pbias_peak_mv = {peak * 1e3:.3f}")
+    print(f"pbleed_peak_mv = {peak * 1e3:.3f}")
     print(f"note: noise seed {seed}, {search.noise.std() * 1e3:.3f} mV rms over {search.noise.size} periods")
 
 

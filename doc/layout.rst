@@ -150,8 +150,8 @@ limit is the regeneration share of the 20 ns decision budget at ss_cold.
 Preamp
 ------
 
-The cell is 132.6 um wide and 101.0 um tall (13,393 um2). The devices take the left 111 um and the
-met3 spines the rest. From the bottom up it holds:
+The cell is 137.4 um wide and 122.9 um tall (16,886 um2). The CAT array takes the left 111 um of
+its levels and the met3 spines lie right of it, over the wider rows below. From the bottom up it holds:
 
 .. list-table::
    :header-rows: 1
@@ -161,21 +161,27 @@ met3 spines the rest. From the bottom up it holds:
      - Devices and arrangement
    * - tail
      - a p-tap strip, then the five w=1 l=16 tail units on one diffusion with vssa and tail strips
-       alternating and the gates on one nbias bar
+       alternating and the gates on one nbias bar, and beside them the bias line's reference sink
+       and first switched sink
+   * - clamp reference
+     - the clamp's five w=1 l=16 reference units in series on one diffusion, the four nodes inside
+       uncontacted, then the second switched sink, the level shift and the three line followers
    * - degeneration
      - four straight res_high_po segments of 47.5 um, A B B A from the bottom (A is XRDEGENP),
        each row 2.5 um right of the one below so that every head has a free column for its stub.
        A1 and A2 are joined on met1 at their right heads, and so are B1 and B2
    * - small nfets
-     - right of the resistors, the trim, cal and enable inverters, the pass devices and the
-       output clamps, one island each with its gate contact above
+     - right of the resistors, the trim, cal and enable inverters, the pass devices, the output
+       clamps, the sink switches and the clamp's switch, pull-down and inverter, one island each
+       with its gate contact above
    * - input pair
      - four islands A B B A (A is XINP, B is XINN), each two w=2 l=2 fingers on a shared drain with
        a dummy at either end tied to the source
    * - n-tap and bleed row
      - the two main bleeds as one w=7.6 l=8 finger each on a shared source, the diode loads as
-       AABBBBAA in w=2 fingers with a dummy at each end, and the pfets of the inverters and
-       switches, one island each
+       AABBBBAA in w=2 fingers with a dummy at each end, and the pfets of the inverters, switches
+       and holds, the bias line's replica and mirror and the clamp's two sense devices, one island
+       each
    * - CAT array
      - two columns of eleven rows with an n-tap across the middle, described below
 
@@ -201,8 +207,8 @@ CAT array
 
 Each unit is six w=1 l=8 pfets in series on one diffusion. Only the two end strips are contacted,
 so the five nodes inside stay separate nets, and the six gates meet on a poly bar above the unit.
-The units sit in two mirrored columns, drains facing a channel that holds the outn, vdd_pre and
-outp met1 columns, and sources on the outer edges:
+The units sit in two mirrored columns, drains facing a channel that holds the outn, vdda and outp
+met1 columns, and sources (vdda) on the outer edges:
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +252,7 @@ outp met1 columns, and sources on the outer edges:
 
 Here n2 is a unit of bit 2 on the outn side (fingern2) and p2 one on the outp side. nh and ph are
 the half units on halfn and halfp, each twelve devices in series folded over two rows: the lower
-row's inner end is the drain, the upper row's inner end the source, which reaches the vdd_pre
+row's inner end is the drain, the upper row's inner end the source, which reaches the vdda
 column in the channel, and the two outer ends meet on li under the source column. Units alternate
 sides along each column and across the channel, so each bit's outn and outp units are neighbours.
 Each finger net has a met1 column over the same gate of every unit, counted from the channel, and
@@ -261,7 +267,7 @@ Checks
 ~~~~~~
 
 ``signoff run signoff/fukat_preamp.toml`` ends with SIGNOFF PASS. It finds zero DRC errors with the
-kit's KLayout deck (one thread) and with Magic's full rules, and LVS matches 167 devices and 14
+kit's KLayout deck (one thread) and with Magic's full rules, and LVS matches 188 devices and 13
 ports after parallel fingers and series resistor segments are merged and the dummies dropped.
 ``signoff extract signoff/fukat_preamp.toml fukat_preamp`` repeats the match in about 2 s.
 The planted fault ``layout_cat_finger`` draws the lowest outn-side unit of bit 2 with five fingers,
@@ -277,17 +283,17 @@ extracts, is:
      - Wiring capacitance (fF)
      - Largest parts (fF)
    * - outp, outn
-     - 81.3, 87.9
-     - outp to outn 18.3, to vdda 17.8 and 14.4
+     - 82.4, 91.5
+     - to vdda 25.2 and 16.3, outp to outn 19.0
    * - inp, inn
-     - 24.6, 23.4
+     - 24.7, 23.5
      - to their own source 10.0 and 9.4, inp to inn 8.2
-   * - pbias
-     - 75.9
-     - to trim2_b 13.3, to fingern0 10.8, to vdda 10.6
+   * - pbleed
+     - 109.9
+     - to vdda 20.3, to trim2_b 15.8, to fingern0 11.6
    * - nbias
-     - 34.1
-     - to vssa 26.9, to tail 6.9
+     - 85.3
+     - to vssa 69.0, to tail 2.9
 
 Gain
 ~~~~
@@ -304,17 +310,20 @@ the budget.
      - Extracted
      - Output common mode, extracted (V)
    * - tt
-     - 2.51
-     - 2.52
+     - 2.53
+     - 2.54
      - 0.89
    * - ss_cold
-     - 2.51
-     - 2.52
+     - 2.38
+     - 2.39
      - 0.65
    * - ff_hot
-     - 2.52
-     - 2.50
-     - 1.15
+     - 3.00
+     - 2.97
+     - 1.16
+
+At ff_hot the gain sits 0.03 below the limit, as it does on the schematic, so the margin there
+belongs to the circuit and not to the drawing.
 
 A first drawing with each main bleed split into two 3.8 um fingers gave a gain of 5.6 to 7.6. The
 narrower fingers fall in another model bin and carry more current at the same gate voltage, which

@@ -138,7 +138,14 @@ class Core:
     def strip_to_metal(self, row, index, y1=None, y2=None):
         """mcons along a strip and a met1 column from y1 to y2 (default: the strip)."""
         x = row.strips[index]
-        centres = self.cuts(MCON, x, row.y0, row.top, MCON_PITCH, 0.065)
+        # On some widths the mcon pitch outruns the licon column, so the margin grows until the
+        # mcons stay on the strip's li.
+        licons = int(math.floor((row.width - 0.12 - CUT) / LICON_PITCH + 1e-6)) + 1
+        li_half = max((licons - 1) * LICON_PITCH / 2 + 0.165, 0.21)
+        margin = 0.065
+        while math.floor((row.width - 2 * margin - CUT) / MCON_PITCH + 1e-6) * MCON_PITCH / 2 + CUT / 2 > li_half:
+            margin += 0.01
+        centres = self.cuts(MCON, x, row.y0, row.top, MCON_PITCH, margin)
         low = centres[0] - 0.145 if y1 is None else min(y1, centres[0] - 0.145)
         high = centres[-1] + 0.145 if y2 is None else max(y2, centres[-1] + 0.145)
         self.box(MET1, x - 0.13, low, x + 0.13, high)
@@ -528,10 +535,10 @@ class Band:
 
 # PREAMP NETLIST
 # Kept in step with netlist/fukat_preamp.spice by hand; LVS catches a slip.
-PREAMP_PORTS = ["vdda", "vdd_pre", "vssa", "en_pre", "inp", "inn", "outp", "outn", "nbias", "pbias",
+PREAMP_PORTS = ["vdda", "vdd_pre", "vssa", "en_pre", "inp", "inn", "outp", "outn", "nbias",
                 "trim0", "trim1", "trim2", "cal"]
-BLEED_SOURCE = "vdd_pre"
-BLEED_GATE = "pbias"
+BLEED_SOURCE = "vdda"
+BLEED_GATE = "pbleed"
 DEPTH = 6                                                  # devices in series in a CAT unit
 CAT_LEFT = ["dummy", "n2", "p2", "n1", "p1", "n2", "p2", "n0", "nhalf1", "nhalf2", "dummy"]   # bottom to top
 CAT_RIGHT = ["dummy", "p2", "n2", "p1", "n1", "p2", "n2", "p0", "phalf1", "phalf2", "dummy"]
@@ -540,22 +547,32 @@ FINGERS = ["fingern0", "fingern1", "fingern2", "fingerp0", "fingerp1", "fingerp2
 # drain, gate, source, width, length
 SMALL_NFETS = [
     ("trim0_b", "trim0", "vssa", 0.42, 0.5), ("trim1_b", "trim1", "vssa", 0.42, 0.5), ("trim2_b", "trim2", "vssa", 0.42, 0.5),
-    ("fingern0", "trim0", "pbias", 0.42, 0.5), ("fingern1", "trim1", "pbias", 0.42, 0.5), ("fingern2", "trim2", "pbias", 0.42, 0.5),
-    ("fingerp0", "trim0_b", "pbias", 0.42, 0.5), ("fingerp1", "trim1_b", "pbias", 0.42, 0.5), ("fingerp2", "trim2_b", "pbias", 0.42, 0.5),
+    ("fingern0", "trim0", BLEED_GATE, 0.42, 0.5), ("fingern1", "trim1", BLEED_GATE, 0.42, 0.5), ("fingern2", "trim2", BLEED_GATE, 0.42, 0.5),
+    ("fingerp0", "trim0_b", BLEED_GATE, 0.42, 0.5), ("fingerp1", "trim1_b", BLEED_GATE, 0.42, 0.5), ("fingerp2", "trim2_b", BLEED_GATE, 0.42, 0.5),
     ("enable_b", "en_pre", "vssa", 0.42, 0.5), ("outp", "enable_b", "vssa", 0.42, 1.0), ("outn", "enable_b", "vssa", 0.42, 1.0),
-    ("cal_b", "cal", "vssa", 0.42, 0.5), ("halfn", "cal_b", "pbias", 0.42, 0.5), ("halfp", "cal", "pbias", 0.42, 0.5),
+    ("cal_b", "cal", "vssa", 0.42, 0.5), ("halfn", "cal_b", BLEED_GATE, 0.42, 0.5), ("halfp", "cal", BLEED_GATE, 0.42, 0.5),
+    ("pbleed", "en_pre", "sinkon1", 1.0, 0.5), ("pbleed", "en_pre", "sinkon2", 1.0, 0.5),
+    ("pbleed", "kick", "kickpull", 1.0, 0.5), ("kickpull", "nbias", "vssa", 2.0, 1.0), ("kick", "sense", "vssa", 0.42, 0.5),
+]
+LONG_NFETS = [("replica", "nbias", "vssa", 1.0, 16), ("sinkon1", "nbias", "vssa", 1.0, 16)]
+LINE_NFETS = [
+    ("sinkon2", "nbias", "vssa", 1.0, 16), ("follow", "follow", "replica", 5.0, 2.0),
+    ("vdda", "follow", "pbleed", 5.0, 2.0), ("vdda", "follow", "pbleed", 5.0, 2.0), ("vdda", "follow", "pbleed", 5.0, 2.0),
 ]
 SMALL_PFETS = [
     ("trim0_b", "trim0", "vdda", 0.42, 0.5), ("trim1_b", "trim1", "vdda", 0.42, 0.5), ("trim2_b", "trim2", "vdda", 0.42, 0.5),
-    ("fingern0", "trim0_b", "pbias", 0.42, 0.5), ("fingern0", "trim0", "vdd_pre", 0.42, 0.5),
-    ("fingern1", "trim1_b", "pbias", 0.42, 0.5), ("fingern1", "trim1", "vdd_pre", 0.42, 0.5),
-    ("fingern2", "trim2_b", "pbias", 0.42, 0.5), ("fingern2", "trim2", "vdd_pre", 0.42, 0.5),
-    ("fingerp0", "trim0", "pbias", 0.42, 0.5), ("fingerp0", "trim0_b", "vdd_pre", 0.42, 0.5),
-    ("fingerp1", "trim1", "pbias", 0.42, 0.5), ("fingerp1", "trim1_b", "vdd_pre", 0.42, 0.5),
-    ("fingerp2", "trim2", "pbias", 0.42, 0.5), ("fingerp2", "trim2_b", "vdd_pre", 0.42, 0.5),
+    ("fingern0", "trim0_b", BLEED_GATE, 0.42, 0.5), ("fingern0", "trim0", BLEED_SOURCE, 0.42, 0.5),
+    ("fingern1", "trim1_b", BLEED_GATE, 0.42, 0.5), ("fingern1", "trim1", BLEED_SOURCE, 0.42, 0.5),
+    ("fingern2", "trim2_b", BLEED_GATE, 0.42, 0.5), ("fingern2", "trim2", BLEED_SOURCE, 0.42, 0.5),
+    ("fingerp0", "trim0", BLEED_GATE, 0.42, 0.5), ("fingerp0", "trim0_b", BLEED_SOURCE, 0.42, 0.5),
+    ("fingerp1", "trim1", BLEED_GATE, 0.42, 0.5), ("fingerp1", "trim1_b", BLEED_SOURCE, 0.42, 0.5),
+    ("fingerp2", "trim2", BLEED_GATE, 0.42, 0.5), ("fingerp2", "trim2_b", BLEED_SOURCE, 0.42, 0.5),
     ("enable_b", "en_pre", "vdda", 0.42, 0.5),
-    ("cal_b", "cal", "vdda", 0.42, 0.5), ("halfn", "cal", "pbias", 0.42, 0.5), ("halfn", "cal_b", "vdd_pre", 0.42, 0.5),
-    ("halfp", "cal_b", "pbias", 0.42, 0.5), ("halfp", "cal", "vdd_pre", 0.42, 0.5),
+    ("cal_b", "cal", "vdda", 0.42, 0.5), ("halfn", "cal", BLEED_GATE, 0.42, 0.5), ("halfn", "cal_b", BLEED_SOURCE, 0.42, 0.5),
+    ("halfp", "cal_b", BLEED_GATE, 0.42, 0.5), ("halfp", "cal", BLEED_SOURCE, 0.42, 0.5),
+    ("pbleed", "en_pre", "vdda", 0.42, 0.5), ("sense", "en_pre", "vdda", 0.42, 0.5), ("kick", "sense", "vdda", 0.42, 0.5),
+    ("replica", "replica", "vdda", 1.0, 8), ("follow", "replica", "vdda", 1.0, 8),
+    ("clampsense", "pbleed", "vdda", 1.0, 8), ("sense", "pbleed", "clampsense", 1.0, 8),
 ]
 
 
@@ -600,7 +617,7 @@ def draw_preamp(layout):
 
     # TAIL
     band = Band(core)
-    tap_strip(core, band, "p", 0.3, 100.0, 0.2, "vssa")
+    tap_strip(core, band, "p", 0.3, 125.0, 0.2, "vssa")
     tail = core.transistors("n", left + 0.5, 1.3, 1.0, 16, 0.45, ["nbias"] * 5)
     tail_bar = tail.bar_y(+1)
     for index in range(5):
@@ -609,7 +626,26 @@ def draw_preamp(layout):
     for index in range(6):
         band.strip(tail, index, "vssa" if index % 2 == 0 else "tail")
     band.stub(tail.gates[2], tail_bar, "nbias", contact=True)
+    small_row(core, band, "n", tail.right + 1.2, 1.3, LONG_NFETS)
     top = band.place(tail.top + 1.0)
+    bands.append(band)
+
+    # CLAMP REFERENCE AND LINE FOLLOWERS
+    # The clamp's five reference units share one diffusion, with the four nodes inside left
+    # uncontacted.
+    band = Band(core)
+    base = top + 0.6
+    tap_strip(core, band, "p", 0.3, 125.0, base, "vssa")
+    clamp = core.transistors("n", left + 0.5, base + 1.3, 1.0, 16, 0.45, ["nbias"] * 5, contacted={0, 5})
+    clamp_bar = clamp.bar_y(+1)
+    for index in range(5):
+        core.finger_to(clamp, index, clamp_bar)
+    core.poly_bar(clamp.gates[0] - 8, clamp.gates[-1] + 8, clamp_bar, clamp.gates)
+    band.strip(clamp, 0, "sense")
+    band.strip(clamp, 5, "vssa")
+    band.stub(clamp.gates[2], clamp_bar, "nbias", contact=True)
+    small_row(core, band, "n", clamp.right + 1.2, base + 1.3, LINE_NFETS)
+    top = band.place(base + 1.3 + 5.0 + 1.0)
     bands.append(band)
 
     # DEGENERATION AND SMALL NFETS
@@ -618,7 +654,7 @@ def draw_preamp(layout):
     # right heads, and so are B1 and B2.
     band = Band(core)
     base = top + 0.6
-    tap_strip(core, band, "p", 0.3, 100.0, base, "vssa")
+    tap_strip(core, band, "p", 0.3, 125.0, base, "vssa")
     segment_y = [base + 1.3 + index for index in range(4)]
     heads = [core.resistor(left + 2.5 * index, y, 47.5) for index, y in enumerate(segment_y)]
     for (head, _), y, net in zip(heads, segment_y, ("sourcep", "sourcen", "tail", "tail")):
@@ -635,7 +671,7 @@ def draw_preamp(layout):
     # Islands A B B A, each two fingers w=2 with a dummy at either end; A is XINP, B is XINN.
     band = Band(core)
     base = top + 0.6
-    tap_strip(core, band, "p", 0.3, 100.0, base, "vssa")
+    tap_strip(core, band, "p", 0.3, 125.0, base, "vssa")
     pair_y = base + 1.6
     x = left
     cover(core, "n", left - 0.225, left - 0.225 + 4 * (4 * 2.45 + 0.45) + 3 * 0.6, pair_y, pair_y + 2.0)
@@ -661,7 +697,7 @@ def draw_preamp(layout):
     band = Band(core)
     well_bottom = top + 0.8
     base = well_bottom + 0.4
-    tap_strip(core, band, "n", 0.6, 106.0, base, "vdda")
+    tap_strip(core, band, "n", 0.6, 130.0, base, "vdda")
     row_y = base + 1.6
 
     # main bleeds on a shared source, outp left
@@ -692,8 +728,8 @@ def draw_preamp(layout):
         core.box(LI, x - 0.085, min(y, diode.mid), x + 0.085, max(y, diode.mid))
     dummy_to_strip(core, diode, 0, 0)
     dummy_to_strip(core, diode, 9, 10)
-    strip_nets = [BLEED_SOURCE, BLEED_SOURCE, "outp", BLEED_SOURCE, "outn", BLEED_SOURCE, "outn",
-                  BLEED_SOURCE, "outp", BLEED_SOURCE, BLEED_SOURCE]
+    strip_nets = ["vdd_pre", "vdd_pre", "outp", "vdd_pre", "outn", "vdd_pre", "outn", "vdd_pre", "outp",
+                  "vdd_pre", "vdd_pre"]
     for index, net in enumerate(strip_nets):
         band.strip(diode, index, net)
 
@@ -703,7 +739,7 @@ def draw_preamp(layout):
 
     # CAT ARRAY
     # Two mirrored columns: the drains face each other across a channel that holds the outn,
-    # vdd_pre and outp columns, and the sources lie on the outer edges. Units alternate outn and
+    # source and outp columns, and the sources lie on the outer edges. Units alternate outn and
     # outp side along each column and across the channel. Only the end strips of a unit are
     # contacted, so the nodes inside stay apart. Each finger net has a met1 column over one gate of
     # every unit, the same gate in both columns counted from the channel.
@@ -813,7 +849,7 @@ def draw_preamp(layout):
 
     # WELL AND BOUNDARY
     cell_right = spine_left + SPINE_PITCH * len(spine_nets)
-    core.box(NWELL, 0.1, well_bottom, array_right + 1.4, array_y[-1] + 2.0)
+    core.box(NWELL, 0.1, well_bottom, 130.6, array_y[-1] + 2.0)
     core.box(BOUNDARY, 0.0, 0.0, cell_right, top + 0.3)
     core.finish()
     return core.cell
