@@ -23,8 +23,11 @@ Vtrim2 trim2 0 pwl(0 {vdd} 20.45u {vdd} 20.46u 0 35.45u 0 35.46u {vdd})
 Vcal cal 0 pwl(0 0 50.45u 0 50.46u {vdd} 65.45u {vdd} 65.46u 0)
 
 * TIA OUTPUT, 10 MV THROUGH 5 KOHM
-Bpositive tia_p 0 V=0.9+0.005
-Bnegative tia_n 0 V=0.9-0.005
+* The input steps to -10 mV at 80.45 us, so that the run gives the preamp's gain for referring
+* the output's settling to the input.
+Vdifference difference 0 pwl(0 10m 80.45u 10m 80.46u -10m)
+Bpositive tia_p 0 V=0.9+0.5*v(difference)
+Bnegative tia_n 0 V=0.9-0.5*v(difference)
 Rpositive tia_p inp 5k
 Rnegative tia_n inn 5k
 
@@ -32,7 +35,7 @@ Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 cal dout fuka
 
 .control
 set num_threads=1
-tran 1n 80.45u 0 10n
-wrdata retrim.txt v(strobe) v(xcore.nbias) v(xcore.xpreamp.pbleed)
+tran 1n 85.45u 0 10n
+wrdata retrim.txt v(strobe) v(xcore.nbias) v(xcore.xpreamp.pbleed) v(xcore.prep) v(xcore.pren)
 .endc
 .end

@@ -113,19 +113,19 @@ XBLEEDN_BIT2D4 bleedn2d_4 fingern2 bleedn2d_3 vdda sky130_fd_pr__pfet_01v8 w={st
 XBLEEDN_BIT2D5 bleedn2d_5 fingern2 bleedn2d_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2D6 outn fingern2 bleedn2d_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
-* half unit, on while cal is low
-XBLEEDN_HALF1 bleednh_1 halfn vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd} ; two unit stacks in series carry half a unit
-XBLEEDN_HALF2 bleednh_2 halfn bleednh_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF3 bleednh_3 halfn bleednh_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF4 bleednh_4 halfn bleednh_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF5 bleednh_5 halfn bleednh_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF6 bleednh_6 halfn bleednh_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF7 bleednh_7 halfn bleednh_6 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF8 bleednh_8 halfn bleednh_7 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF9 bleednh_9 halfn bleednh_8 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF10 bleednh_10 halfn bleednh_9 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF11 bleednh_11 halfn bleednh_10 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF12 outn halfn bleednh_11 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+* half unit, steered to outp while cal is high
+XBLEEDN_HALF1 bleednh_1 pbleed vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd} ; two unit stacks in series carry half a unit, always on
+XBLEEDN_HALF2 bleednh_2 pbleed bleednh_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF3 bleednh_3 pbleed bleednh_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF4 bleednh_4 pbleed bleednh_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF5 bleednh_5 pbleed bleednh_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF6 bleednh_6 pbleed bleednh_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF7 bleednh_7 pbleed bleednh_6 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF8 bleednh_8 pbleed bleednh_7 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF9 bleednh_9 pbleed bleednh_8 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF10 bleednh_10 pbleed bleednh_9 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF11 bleednh_11 pbleed bleednh_10 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDN_HALF12 halfsteer pbleed bleednh_11 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
 * outp, inverted code
 XBLEEDP_BIT0A1 bleedp0a_1 fingerp0 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
@@ -173,19 +173,19 @@ XBLEEDP_BIT2D4 bleedp2d_4 fingerp2 bleedp2d_3 vdda sky130_fd_pr__pfet_01v8 w={st
 XBLEEDP_BIT2D5 bleedp2d_5 fingerp2 bleedp2d_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2D6 outp fingerp2 bleedp2d_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
-* half unit, on while cal is high
-XBLEEDP_HALF1 bleedph_1 halfp vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd} ; two unit stacks in series carry half a unit
-XBLEEDP_HALF2 bleedph_2 halfp bleedph_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF3 bleedph_3 halfp bleedph_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF4 bleedph_4 halfp bleedph_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF5 bleedph_5 halfp bleedph_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF6 bleedph_6 halfp bleedph_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF7 bleedph_7 halfp bleedph_6 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF8 bleedph_8 halfp bleedph_7 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF9 bleedph_9 halfp bleedph_8 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF10 bleedph_10 halfp bleedph_9 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF11 bleedph_11 halfp bleedph_10 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF12 outp halfp bleedph_11 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+* half unit
+XBLEEDP_HALF1 bleedph_1 pbleed vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd} ; two unit stacks in series carry half a unit, always on
+XBLEEDP_HALF2 bleedph_2 pbleed bleedph_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF3 bleedph_3 pbleed bleedph_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF4 bleedph_4 pbleed bleedph_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF5 bleedph_5 pbleed bleedph_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF6 bleedph_6 pbleed bleedph_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF7 bleedph_7 pbleed bleedph_6 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF8 bleedph_8 pbleed bleedph_7 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF9 bleedph_9 pbleed bleedph_8 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF10 bleedph_10 pbleed bleedph_9 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF11 bleedph_11 pbleed bleedph_10 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XBLEEDP_HALF12 outp pbleed bleedph_11 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
 * END OF CAT STACKS
 
@@ -222,15 +222,14 @@ XSWP_PASSP2 fingerp2 trim2 pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0
 XSWP_PULL2 fingerp2 trim2_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CAL SWITCHES
-* cal moves the half unit from outn to outp, so the total bleed and the gain stay put.
+* cal steers the outn half unit's drain to outp. Its gates stay on pbleed, because a twelve-device
+* stack switched at its gates needs about 8 us to form its channels, far beyond the four-period wait.
 XSW_INVNCAL cal_b cal vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static
 XSW_INVPCAL cal_b cal vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_PASSNCAL halfn cal_b pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; gate nets only, minimum size
-XSWN_PASSPCAL halfn cal pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_PULLCAL halfn cal_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PASSNCAL halfp cal pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PASSPCAL halfp cal_b pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_PULLCAL halfp cal vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWN_STEERNCAL halfsteer cal_b outn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 9 nA through it, minimum size
+XSWN_STEERPCAL halfsteer cal outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_STEERNCAL halfsteer cal outp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSWP_STEERPCAL halfsteer cal_b outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OFF-STATE CLAMP
 XSW_ENINVN enable_b en_pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, always on

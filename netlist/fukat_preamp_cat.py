@@ -8,7 +8,7 @@ END = "* END OF CAT STACKS"
 DEPTH = 6
 DEVICE = ("sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} "
           "pd={step_pd} ps={step_pd}")
-HALF_NOTE = " ; two unit stacks in series carry half a unit"
+HALF_NOTE = " ; two unit stacks in series carry half a unit, always on"
 
 
 def stack(name, stem, gate, output, depth, note=""):
@@ -28,8 +28,9 @@ def stacks(side):
             lines += stack(f"XBLEED{side.upper()}_BIT{bit}{copy}", f"bleed{side}{bit}{copy.lower()}",
                            f"finger{side}{bit}", output, DEPTH)
         lines.append("")
-    lines.append(f"* half unit, on while cal is {'low' if side == 'n' else 'high'}")
-    lines += stack(f"XBLEED{side.upper()}_HALF", f"bleed{side}h", f"half{side}", output, 2 * DEPTH, HALF_NOTE)
+    steered = "halfsteer" if side == "n" else output
+    lines.append("* half unit, steered to outp while cal is high" if side == "n" else "* half unit")
+    lines += stack(f"XBLEED{side.upper()}_HALF", f"bleed{side}h", "pbleed", steered, 2 * DEPTH, HALF_NOTE)
     lines.append("")
     return lines
 

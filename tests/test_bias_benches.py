@@ -30,11 +30,16 @@ def kicked(time, level, kicks):
     return wave
 
 
-def write_retrim(folder, first, second):
-    time = np.arange(0, 80.45e-6, 2e-9)
+def write_retrim(folder, first, second, gain=2.5, offset_kick=(0.004, 1e-6)):
+    """Lines kicked at each change; the preamp's output difference kicked by offset_kick (input
+    referred, volts and tau) at the cal change, and stepping by gain times -20 mV at 80.45 us."""
+    time = np.arange(0, 85.45e-6, 2e-9)
+    difference = gain * (0.010 - 0.020 * (time >= 80.46e-6))
+    difference += gain * kicked(time, 0.0, [(50.45e-6, *offset_kick)])
     columns = [strobe(time), kicked(time, 0.7167, [(20.45e-6, 0.02, 0.5e-6)]),
                kicked(time, 0.684, [(20.45e-6, *first), (35.45e-6, *second), (50.45e-6, 0.05, 0.3e-6),
-                                    (65.45e-6, -0.05, 0.3e-6)])]
+                                    (65.45e-6, -0.05, 0.3e-6)]),
+               0.85 + difference / 2, 0.85 - difference / 2]
     data = np.column_stack([value for column in columns for value in (time, column)])
     np.savetxt(folder / "retrim.txt", data)
 
@@ -58,6 +63,18 @@ def test_retrim_error_four_periods_after_the_worse_change(tmp_path, first, secon
     assert figures["nbias_mv"] == pytest.approx(20 * np.exp(-3.05 / 0.5), rel=0.02)
     assert figures["periods"] == 4
     assert figures["error_n1_mv"] == pytest.approx(600 * np.exp(-0.05 / 0.5), rel=0.02)
+    # Read 2 ns before the fourth edge after the cal change at 50.45 us.
+    assert figures["gain"] == pytest.approx(2.5, rel=0.01)
+    assert figures["offset_mv"] == pytest.approx(4 * np.exp(-3.048), rel=0.02)
+
+
+@pytest.mark.parametrize("gain", [1.25, 5.0])
+def test_retrim_offset_is_referred_through_the_measured_gain(tmp_path, gain):
+    write_retrim(tmp_path, (0.6, 0.5e-6), (-0.3, 0.4e-6), gain=gain)
+    code, figures = run_retrim(tmp_path)
+    assert code == 0
+    assert figures["gain"] == pytest.approx(gain, rel=0.01)
+    assert figures["offset_mv"] == pytest.approx(4 * np.exp(-3.048), rel=0.02)
 
 
 def test_retrim_refuses_missing_and_garbled_waveforms(tmp_path):
