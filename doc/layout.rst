@@ -150,7 +150,7 @@ limit is the regeneration share of the 20 ns decision budget at ss_cold.
 Preamp
 ------
 
-The cell is 137.4 um wide and 122.9 um tall (16,886 um2). The CAT array takes the left 111 um of
+The cell is 136.6 um wide and 121.5 um tall (16,597 um2). The CAT array takes the left 111 um of
 its levels and the met3 spines lie right of it, over the wider rows below. From the bottom up it holds:
 
 .. list-table::
@@ -171,9 +171,9 @@ its levels and the met3 spines lie right of it, over the wider rows below. From 
        each row 2.5 um right of the one below so that every head has a free column for its stub.
        A1 and A2 are joined on met1 at their right heads, and so are B1 and B2
    * - small nfets
-     - right of the resistors, the trim, cal and enable inverters, the pass devices, the output
-       clamps, the sink switches and the clamp's switch, pull-down and inverter, one island each
-       with its gate contact above
+     - right of the resistors, the trim, cal and enable inverters, the pass devices, the cal
+       steering nfets, the output clamps, the sink switches and the clamp's switch, pull-down and
+       inverter, one island each with its gate contact above
    * - input pair
      - four islands A B B A (A is XINP, B is XINN), each two w=2 l=2 fingers on a shared drain with
        a dummy at either end tied to the source
@@ -195,7 +195,7 @@ Each level of rows has a band of met2 tracks above it, one track per net, and ev
 gate contact reaches its track by a met1 stub straight up. A net that appears in more than one
 band, and every port, has a met3 spine right of the devices, with a via at each of its tracks.
 This keeps the script short and lets a netlist change move a device without new wiring code, at
-the cost of long tracks: the outputs carry about 80 fF of wiring, far above the 5 fF in the
+the cost of long tracks: the outputs carry about 90 fF of wiring, far above the 5 fF in the
 schematic's estimate.
 
 In the input pair's band each input track lies between the other input and its own source. The
@@ -251,14 +251,20 @@ met1 columns, and sources (vdda) on the outer edges:
      - dummy
 
 Here n2 is a unit of bit 2 on the outn side (fingern2) and p2 one on the outp side. nh and ph are
-the half units on halfn and halfp, each twelve devices in series folded over two rows: the lower
-row's inner end is the drain, the upper row's inner end the source, which reaches the vdda
-column in the channel, and the two outer ends meet on li under the source column. Units alternate
-sides along each column and across the channel, so each bit's outn and outp units are neighbours.
-Each finger net has a met1 column over the same gate of every unit, counted from the channel, and
-a unit's bar is contacted only under its own column. The half units' column lies 2 um inside
-the fingern0 column. The dummies have every strip contacted and
-tied with the gates to the source, so LVS drops all six of their devices.
+the half units, each twelve devices in series folded over two rows: the lower row's inner end is
+the drain, the upper row's inner end the source, which reaches the vdda column in the channel,
+and the two outer ends meet on li under the source column. Units alternate sides along each
+column and across the channel, so each bit's outn and outp units are neighbours. Each finger net
+has a met1 column over the same gate of every unit, counted from the channel, and a unit's bar is
+contacted only under its own column. The half units' gates are always on pbleed, through a column
+2 um inside the fingern0 column. The dummies have every strip contacted and tied with the gates to
+the source, so LVS drops all six of their devices.
+
+The half units' drains do not join the channel. Each rises on its own met1 column over its inner
+strip to the band above the array, halfsteer on the left and outp on the right, so the two half
+units keep mirrored surroundings. halfsteer has its own spine down to the cal steering switches,
+whose nfets sit in the small nfet row and pfets in the bleed row. With cal low it is joined to
+outn, with cal high to outp.
 
 The drain runs of one level cross each other in the channel, so the left column's runs sit 0.28 um
 above the unit's centre line and the right column's 0.28 um below.
@@ -266,9 +272,10 @@ above the unit's centre line and the right column's 0.28 um below.
 Checks
 ~~~~~~
 
-``signoff run signoff/fukat_preamp.toml`` ends with SIGNOFF PASS. It finds zero DRC errors with the
-kit's KLayout deck (one thread) and with Magic's full rules, and LVS matches 188 devices and 13
-ports after parallel fingers and series resistor segments are merged and the dummies dropped.
+``signoff run signoff/fukat_preamp.toml`` finds zero DRC errors with the kit's KLayout deck (one
+thread) and with Magic's full rules, and LVS matches 179 devices and 13 ports after parallel
+fingers and series resistor segments are merged and the dummies dropped. It ends with SIGNOFF
+FAIL, because the gain row misses its limit at ff_hot on the schematic as well (see Gain).
 ``signoff extract signoff/fukat_preamp.toml fukat_preamp`` repeats the match in about 2 s.
 The planted fault ``layout_cat_finger`` draws the lowest outn-side unit of bit 2 with five fingers,
 and LVS fails on it.
@@ -283,16 +290,19 @@ extracts, is:
      - Wiring capacitance (fF)
      - Largest parts (fF)
    * - outp, outn
-     - 82.4, 91.5
-     - to vdda 25.2 and 16.3, outp to outn 19.0
+     - 88.3, 93.2
+     - to vdda 30.0 and 16.4, outn to vssa 16.1, outp to outn 13.4
+   * - halfsteer
+     - 57.8
+     - to cal_b 10.0, to pbleed 8.7, to vdda 5.4
    * - inp, inn
      - 24.7, 23.5
      - to their own source 10.0 and 9.4, inp to inn 8.2
    * - pbleed
-     - 109.9
-     - to vdda 20.3, to trim2_b 15.8, to fingern0 11.6
+     - 169.9
+     - to vdda 63.7, to trim2_b 15.5, to fingern0 15.4
    * - nbias
-     - 85.3
+     - 85.0
      - to vssa 69.0, to tail 2.9
 
 Gain
@@ -310,20 +320,21 @@ the budget.
      - Extracted
      - Output common mode, extracted (V)
    * - tt
-     - 2.53
-     - 2.54
+     - 2.62
+     - 2.63
      - 0.89
    * - ss_cold
-     - 2.38
-     - 2.39
+     - 2.45
+     - 2.47
      - 0.65
    * - ff_hot
-     - 3.00
-     - 2.97
+     - 3.12
+     - 3.09
      - 1.16
 
-At ff_hot the gain sits 0.03 below the limit, as it does on the schematic, so the margin there
-belongs to the circuit and not to the drawing.
+Both half units now bleed at every cal setting, which raised the gain by 0.07 to 0.12 on the
+schematic. At ff_hot the schematic is 0.12 and the drawing 0.09 above the limit, so the row fails
+on the circuit and not on the drawing.
 
 A first drawing with each main bleed split into two 3.8 um fingers gave a gain of 5.6 to 7.6. The
 narrower fingers fall in another model bin and carry more current at the same gate voltage, which

@@ -550,7 +550,7 @@ SMALL_NFETS = [
     ("fingern0", "trim0", BLEED_GATE, 0.42, 0.5), ("fingern1", "trim1", BLEED_GATE, 0.42, 0.5), ("fingern2", "trim2", BLEED_GATE, 0.42, 0.5),
     ("fingerp0", "trim0_b", BLEED_GATE, 0.42, 0.5), ("fingerp1", "trim1_b", BLEED_GATE, 0.42, 0.5), ("fingerp2", "trim2_b", BLEED_GATE, 0.42, 0.5),
     ("enable_b", "en_pre", "vssa", 0.42, 0.5), ("outp", "enable_b", "vssa", 0.42, 1.0), ("outn", "enable_b", "vssa", 0.42, 1.0),
-    ("cal_b", "cal", "vssa", 0.42, 0.5), ("halfn", "cal_b", BLEED_GATE, 0.42, 0.5), ("halfp", "cal", BLEED_GATE, 0.42, 0.5),
+    ("cal_b", "cal", "vssa", 0.42, 0.5), ("halfsteer", "cal_b", "outn", 0.42, 0.5), ("halfsteer", "cal", "outp", 0.42, 0.5),
     ("pbleed", "en_pre", "sinkon1", 1.0, 0.5), ("pbleed", "en_pre", "sinkon2", 1.0, 0.5),
     ("pbleed", "kick", "kickpull", 1.0, 0.5), ("kickpull", "nbias", "vssa", 2.0, 1.0), ("kick", "sense", "vssa", 0.42, 0.5),
 ]
@@ -568,8 +568,7 @@ SMALL_PFETS = [
     ("fingerp1", "trim1", BLEED_GATE, 0.42, 0.5), ("fingerp1", "trim1_b", BLEED_SOURCE, 0.42, 0.5),
     ("fingerp2", "trim2", BLEED_GATE, 0.42, 0.5), ("fingerp2", "trim2_b", BLEED_SOURCE, 0.42, 0.5),
     ("enable_b", "en_pre", "vdda", 0.42, 0.5),
-    ("cal_b", "cal", "vdda", 0.42, 0.5), ("halfn", "cal", BLEED_GATE, 0.42, 0.5), ("halfn", "cal_b", BLEED_SOURCE, 0.42, 0.5),
-    ("halfp", "cal_b", BLEED_GATE, 0.42, 0.5), ("halfp", "cal", BLEED_SOURCE, 0.42, 0.5),
+    ("cal_b", "cal", "vdda", 0.42, 0.5), ("halfsteer", "cal", "outn", 0.42, 0.5), ("halfsteer", "cal_b", "outp", 0.42, 0.5),
     ("pbleed", "en_pre", "vdda", 0.42, 0.5), ("sense", "en_pre", "vdda", 0.42, 0.5), ("kick", "sense", "vdda", 0.42, 0.5),
     ("replica", "replica", "vdda", 1.0, 8), ("follow", "replica", "vdda", 1.0, 8),
     ("clampsense", "pbleed", "vdda", 1.0, 8), ("sense", "pbleed", "clampsense", 1.0, 8),
@@ -792,7 +791,12 @@ def draw_preamp(layout):
 
             # A half unit is twelve in series, folded over two rows: the lower row's inner end is
             # the drain, the upper row's inner end the source, and the outer ends meet on li
-            # under the source column.
+            # under the source column. Each drain rises on its own met1 column over the inner
+            # strip, halfsteer on the left and outp on the right, so both halves stay mirrored.
+            if name.endswith("half1"):
+                core.strip_to_metal(unit, 0 if mirrored else count, y2=array_y[-1] + 1.0)
+                band.stub(inner, array_y[-1] + 1.0, "halfsteer" if side == "n" else "outp")
+                continue
             net = "outn" if side == "n" else "outp"
             if name.endswith("half2"):
                 net = BLEED_SOURCE
@@ -806,9 +810,8 @@ def draw_preamp(layout):
             core.box(LI, min(inner, column_x) - 0.165, y - 0.085, max(inner, column_x) + 0.165, y + 0.085)
             core.box(LI, column_x - 0.165, y - 0.165, column_x + 0.165, y + 0.165)
             core.mcon(column_x, y)
-        half_net = "halfn" if column == 0 else "halfp"
         core.box(MET1, half_x - 0.16, array_y[len(order) - 3] + 1.3, half_x + 0.16, array_y[-1] + 1.5)
-        band.stub(half_x, array_y[-1] + 1.5, half_net)
+        band.stub(half_x, array_y[-1] + 1.5, BLEED_GATE)
         edge = (x0 + DEPTH * pitch) if mirrored else x0
         core.box(MET1, edge - 0.13, array_y[0], edge + 0.13, array_y[-1] + 1.0)
         band.stub(edge, array_y[-1] + 1.0, BLEED_SOURCE)
