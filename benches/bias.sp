@@ -73,20 +73,25 @@ echo "current_na = $&current"
 echo "note: R $&rvalue ohm, UT*ln4/R $&itheory A, tail $&ratio_tail, bleed $&ratio_bleed of it, off current $&off_current A"
 
 * Last instant outside the 2% band. Neither current has to overshoot, so no crossing of the
-* upper edge is required.
+* upper edge is required. The reference's own output is the nbias copy; the step stack on the
+* preamp's bleed line is printed apart, because that line is the preamp's and starts with en_pre.
 let tail_out = abs(itail - tail_final) gt 0.02*tail_final
 let bleed_out = abs(ibleed - bleed_final) gt 0.02*bleed_final
-let settled = max(vecmax(tail_out*time), vecmax(bleed_out*time))
-let error = max(abs(ratio_tail - 1), abs(ratio_bleed - 1))
-let start = (settled - 1.001e-6)*1e6
-if error < 0.2
+let start = (vecmax(tail_out*time) - 1.001e-6)*1e6
+let bleed_start = (vecmax(bleed_out*time) - 1.001e-6)*1e6
+if abs(ratio_tail - 1) < 0.2
   if start > 0
     echo "start_us = $&start"
   else
     echo "note: no start-up time, the output never left the 2% band"
   end
 else
-  echo "note: no start-up time, settled current off UT*ln4/R by $&error"
+  echo "note: no start-up time, settled current at $&ratio_tail of UT*ln4/R"
+end
+if abs(ratio_bleed - 1) < 0.2
+  echo "bleed_start_us = $&bleed_start"
+else
+  echo "note: no bleed start-up time, step stack at $&ratio_bleed of its share of UT*ln4/R"
 end
 
 * LOOP GAIN AT THE OPERATING POINT

@@ -5,7 +5,7 @@
 
 * SUPPLY AND DOMAINS
 Vanalog vdda 0 {vdd}
-Venable enable 0 {vdd}
+Venable enable 0 pwl(0 0 1u 0 1.01u {vdd})
 Xheader_ref vdda enable vdd_ref 0 fukat_header
 Xheader_pre vdda enable vdd_pre 0 fukat_header
 Xbias vdda vdd_ref 0 enable nbias fukat_bias
@@ -17,7 +17,8 @@ Vtrim1 trim1 0 0
 Vtrim2 trim2 0 {vdd}
 
 * INPUT
-Vdifference difference 0 0
+* -2 mV, then +2 mV once the reference and the bleed line have settled
+Vdifference difference 0 pwl(0 -2m 15u -2m 15.01u 2m)
 Bpositive inp 0 V=0.9+0.5*v(difference)
 Bnegative inn 0 V=0.9-0.5*v(difference)
 
@@ -28,13 +29,16 @@ Btemperature temperature 0 V=temper
 
 .control
 set num_threads=1
-* The gain is taken over +-2 mV, well inside the pair's linear range.
-dc vdifference -2m 2m 1m
+* A transient rather than a DC sweep: the reference then starts as it does in use, where an
+* operating point can miss its start-up at ss_cold.
+tran 10n 25u 0 20n
 let output = v(outp) - v(outn)
-let gain = (output[4] - output[0]) / 4m
-let common = (v(outp)[2] + v(outn)[2]) / 2
-let supply = v(vdda)[2]
-let temp_c = v(temperature)[2]
+meas tran low avg output from=14u to=15u
+meas tran high avg output from=24u to=25u
+meas tran common avg v(outp) from=24u to=25u
+meas tran supply avg v(vdda) from=24u to=25u
+meas tran temp_c avg v(temperature) from=24u to=25u
+let gain = (high - low) / 4m
 echo "note: corner at $&supply V and $&temp_c C, output common mode $&common V"
 echo "supply_v = $&supply"
 echo "temp_c = $&temp_c"

@@ -22,10 +22,10 @@ Vtrim1 trim1 0 pwl(0 0 20.45u 0 20.46u {vdd} 35.45u {vdd} 35.46u 0)
 Vtrim2 trim2 0 pwl(0 {vdd} 20.45u {vdd} 20.46u 0 35.45u 0 35.46u {vdd})
 Vcal cal 0 pwl(0 0 50.45u 0 50.46u {vdd} 65.45u {vdd} 65.46u 0)
 
-* TIA OUTPUT, 10 MV THROUGH 5 KOHM
-* The input steps to -10 mV at 80.45 us, so that the run gives the preamp's gain for referring
-* the output's settling to the input.
-Vdifference difference 0 pwl(0 10m 80.45u 10m 80.46u -10m)
+* TIA OUTPUT THROUGH 5 KOHM
+* Zero input, as in the trim search. The input steps to -10 mV at 80.45 us, so that the run gives
+* the preamp's gain for referring the output's settling to the input.
+Vdifference difference 0 pwl(0 0 80.45u 0 80.46u -10m)
 Bpositive tia_p 0 V=0.9+0.5*v(difference)
 Bnegative tia_n 0 V=0.9-0.5*v(difference)
 Rpositive tia_p inp 5k

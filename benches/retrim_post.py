@@ -11,7 +11,7 @@ BIAS_LINES = ("nbias", "pbleed")
 CHANGES = (20.45e-6, 35.45e-6, 50.45e-6, 65.45e-6)  # code 4 to 3, 3 to 4, cal up, cal down
 SETTLED_SPAN = 6e-6  # the last 6 us before the next change, or before the end
 PERIODS = 4  # decisions are valid from the fourth strobe edge after a change
-INPUT_STEP = (80.45e-6, -0.020)  # the input's step after the last change, for the gain
+INPUT_STEP = (80.45e-6, -0.010)  # the input's step after the last change, for the gain
 SETTLE_BEFORE_EDGE = 2e-9  # the preamp output is read just before the latch fires
 
 

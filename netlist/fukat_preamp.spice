@@ -5,7 +5,7 @@
 * come only from identical stacks. Each step is six step_width/8 devices in series (about 0.09 I_ref,
 * 48 um2 of gate for the code 3 to 4 step), and a finger of two or four steps repeats the stack.
 .param step_width=1.0
-.param main_width=7.6 ; main bleed about 320 nA at tt
+.param main_width=7.3 ; main bleed about 310 nA at tt, leaving the gain under 3 at ff_hot with both half units on
 .param step_ad={0.29*step_width} step_pd={2*step_width+0.58}
 .param main_ad={0.29*main_width} main_pd={2*main_width+0.58}
 
@@ -32,11 +32,9 @@ XLINE_HOLD pbleed en_pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 
 * the line is within about 20 mV of its level.
 XCLAMP_SENSE1 clampsense pbleed vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; half a replica current at the level
 XCLAMP_SENSE2 sense pbleed clampsense vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCLAMP_REF1 sense nbias clampref1 vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; five units in series set the trip
-XCLAMP_REF2 clampref1 nbias clampref2 vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCLAMP_REF3 clampref2 nbias clampref3 vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCLAMP_REF4 clampref3 nbias clampref4 vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCLAMP_REF5 clampref4 nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLAMP_REF1 sense nbias clampref1 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; three in series carry 0.15 of a unit
+XCLAMP_REF2 clampref1 nbias clampref2 vssa sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; a third of the old five-unit gate, so nbias settles sooner
+XCLAMP_REF3 clampref2 nbias vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCLAMP_HOLD sense en_pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; no floating comparator node while off
 XCLAMP_INVP kick sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XCLAMP_INVN kick sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -113,20 +111,6 @@ XBLEEDN_BIT2D4 bleedn2d_4 fingern2 bleedn2d_3 vdda sky130_fd_pr__pfet_01v8 w={st
 XBLEEDN_BIT2D5 bleedn2d_5 fingern2 bleedn2d_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDN_BIT2D6 outn fingern2 bleedn2d_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
-* half unit, steered to outp while cal is high
-XBLEEDN_HALF1 bleednh_1 pbleed vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd} ; two unit stacks in series carry half a unit, always on
-XBLEEDN_HALF2 bleednh_2 pbleed bleednh_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF3 bleednh_3 pbleed bleednh_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF4 bleednh_4 pbleed bleednh_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF5 bleednh_5 pbleed bleednh_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF6 bleednh_6 pbleed bleednh_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF7 bleednh_7 pbleed bleednh_6 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF8 bleednh_8 pbleed bleednh_7 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF9 bleednh_9 pbleed bleednh_8 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF10 bleednh_10 pbleed bleednh_9 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF11 bleednh_11 pbleed bleednh_10 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDN_HALF12 halfsteer pbleed bleednh_11 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-
 * outp, inverted code
 XBLEEDP_BIT0A1 bleedp0a_1 fingerp0 vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT0A2 bleedp0a_2 fingerp0 bleedp0a_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
@@ -173,20 +157,13 @@ XBLEEDP_BIT2D4 bleedp2d_4 fingerp2 bleedp2d_3 vdda sky130_fd_pr__pfet_01v8 w={st
 XBLEEDP_BIT2D5 bleedp2d_5 fingerp2 bleedp2d_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 XBLEEDP_BIT2D6 outp fingerp2 bleedp2d_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 
-* half unit
-XBLEEDP_HALF1 bleedph_1 pbleed vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd} ; two unit stacks in series carry half a unit, always on
-XBLEEDP_HALF2 bleedph_2 pbleed bleedph_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF3 bleedph_3 pbleed bleedph_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF4 bleedph_4 pbleed bleedph_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF5 bleedph_5 pbleed bleedph_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF6 bleedph_6 pbleed bleedph_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF7 bleedph_7 pbleed bleedph_6 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF8 bleedph_8 pbleed bleedph_7 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF9 bleedph_9 pbleed bleedph_8 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF10 bleedph_10 pbleed bleedph_9 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF11 bleedph_11 pbleed bleedph_10 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-XBLEEDP_HALF12 outp pbleed bleedph_11 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
-
+* cal unit
+XCAL_UNIT1 calunit_1 pbleed vdda vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd} ; always on, split in two by the cal cascodes
+XCAL_UNIT2 calunit_2 pbleed calunit_1 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XCAL_UNIT3 calunit_3 pbleed calunit_2 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XCAL_UNIT4 calunit_4 pbleed calunit_3 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XCAL_UNIT5 calunit_5 pbleed calunit_4 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
+XCAL_UNIT6 calsplit pbleed calunit_5 vdda sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} pd={step_pd} ps={step_pd}
 * END OF CAT STACKS
 
 * TRIM BIT INVERTERS
@@ -222,14 +199,21 @@ XSWP_PASSP2 fingerp2 trim2 pbleed vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0
 XSWP_PULL2 fingerp2 trim2_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CAL SWITCHES
-* cal steers the outn half unit's drain to outp. Its gates stay on pbleed, because a twelve-device
-* stack switched at its gates needs about 8 us to form its channels, far beyond the four-period wait.
+* One always-on unit is split in two by matched cascodes. One half always goes to outp, the other
+* to outn while cal is low and to outp while cal is high, so cal moves half a unit at constant total
+* bleed. Gate switching of a stack was not used here: it needs microseconds to form its channels.
+* The cascodes sit at a twentieth of the unit's current density, so calsplit stays about 0.2 V below
+* vdda and the unit keeps its headroom; every output carries two cascode drains in both states.
 XSW_INVNCAL cal_b cal vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, static
 XSW_INVPCAL cal_b cal vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWN_STEERNCAL halfsteer cal_b outn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; 9 nA through it, minimum size
-XSWN_STEERPCAL halfsteer cal outn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_STEERNCAL halfsteer cal outp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSWP_STEERPCAL halfsteer cal_b outp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCAL_FIXED outp pbleed calsplit vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 um2 for the split's match
+XCAL_STEERN outn steern calsplit vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCAL_STEERP outp steerp calsplit vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCAL_DUMMY outn vdda calsplit vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; off, matches outp's second drain
+XCAL_GATENP steern cal_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; inverter from vdda down to pbleed, no static current
+XCAL_GATENN steern cal_b pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCAL_GATEPP steerp cal vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCAL_GATEPN steerp cal pbleed vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OFF-STATE CLAMP
 XSW_ENINVN enable_b en_pre vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, always on

@@ -8,7 +8,7 @@ END = "* END OF CAT STACKS"
 DEPTH = 6
 DEVICE = ("sky130_fd_pr__pfet_01v8 w={step_width} l=8 ad={step_ad} as={step_ad} "
           "pd={step_pd} ps={step_pd}")
-HALF_NOTE = " ; two unit stacks in series carry half a unit, always on"
+CAL_NOTE = " ; always on, split in two by the cal cascodes"
 
 
 def stack(name, stem, gate, output, depth, note=""):
@@ -28,10 +28,6 @@ def stacks(side):
             lines += stack(f"XBLEED{side.upper()}_BIT{bit}{copy}", f"bleed{side}{bit}{copy.lower()}",
                            f"finger{side}{bit}", output, DEPTH)
         lines.append("")
-    steered = "halfsteer" if side == "n" else output
-    lines.append("* half unit, steered to outp while cal is high" if side == "n" else "* half unit")
-    lines += stack(f"XBLEED{side.upper()}_HALF", f"bleed{side}h", "pbleed", steered, 2 * DEPTH, HALF_NOTE)
-    lines.append("")
     return lines
 
 
@@ -39,6 +35,7 @@ def section():
     lines = [BEGIN]
     for side, title in (("n", "outn, true code"), ("p", "outp, inverted code")):
         lines += [f"* {title}"] + stacks(side)
+    lines += ["* cal unit"] + stack("XCAL_UNIT", "calunit", "pbleed", "calsplit", DEPTH, CAL_NOTE)
     return lines + [END]
 
 

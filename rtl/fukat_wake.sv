@@ -11,8 +11,7 @@ module fukat_wake (
 );
 
     logic sync_first;
-    logic settle;           // third edge, for the reference to start
-    logic [1:0] bias_wait;  // edges 6 and 7, for the bleed line to settle
+    logic [2:0] bias_wait;  // edges 5 to 7, for the bleed line and its stacks to settle
 
     // SYNCHRONISER AND TIMELINE
     // en is asynchronous, so it clears every stage at once and is released through two flops.
@@ -20,19 +19,17 @@ module fukat_wake (
         if (!en) begin
             sync_first <= 1'b0;
             en_ref     <= 1'b0;
-            settle     <= 1'b0;
             en_pre     <= 1'b0;
             en_lat     <= 1'b0;
-            bias_wait  <= 2'b00;
+            bias_wait  <= 3'b000;
             ready      <= 1'b0;
         end else begin
             sync_first <= 1'b1;
             en_ref     <= sync_first;
-            settle     <= en_ref;
-            en_pre     <= settle;
+            en_pre     <= en_ref;
             en_lat     <= en_pre;
-            bias_wait  <= {bias_wait[0], en_lat};
-            ready      <= bias_wait[1];
+            bias_wait  <= {bias_wait[1:0], en_lat};
+            ready      <= bias_wait[2];
         end
     end
 

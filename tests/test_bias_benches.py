@@ -32,9 +32,9 @@ def kicked(time, level, kicks):
 
 def write_retrim(folder, first, second, gain=2.5, offset_kick=(0.004, 1e-6)):
     """Lines kicked at each change; the preamp's output difference kicked by offset_kick (input
-    referred, volts and tau) at the cal change, and stepping by gain times -20 mV at 80.45 us."""
+    referred, volts and tau) at the cal change, and stepping by gain times -10 mV at 80.45 us."""
     time = np.arange(0, 85.45e-6, 2e-9)
-    difference = gain * (0.010 - 0.020 * (time >= 80.46e-6))
+    difference = gain * (-0.010 * (time >= 80.46e-6))
     difference += gain * kicked(time, 0.0, [(50.45e-6, *offset_kick)])
     columns = [strobe(time), kicked(time, 0.7167, [(20.45e-6, 0.02, 0.5e-6)]),
                kicked(time, 0.684, [(20.45e-6, *first), (35.45e-6, *second), (50.45e-6, 0.05, 0.3e-6),
