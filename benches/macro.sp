@@ -39,6 +39,6 @@ X1 vdda 0 vddd 0 inp inn strobe en trim0 trim1 trim2 cal dout ready fukat
 set num_threads=1
 * The run goes on past the pattern, so that the bias lines' settled values come from its end.
 tran 1n 48u 0 10n
-wrdata macro.txt v(strobe) v(en) v(ready) v(dout) v(x1.en_ref) v(x1.en_pre) v(x1.en_lat) v(x1.xcore.vdd_ref) v(x1.xcore.vdd_pre) v(x1.xcore.vdd_lat) v(x1.xcore.nbias) v(x1.xcore.xpreamp.pbleed) i(vanalog)
+wrdata macro.txt v(strobe) v(en) v(ready) v(dout) v(x1.en_ref) v(x1.en_pre) v(x1.en_lat) v(x1.xcore.vdd_ref) v(x1.xcore.vdd_pre) v(x1.xcore.vdd_lat) v(x1.xcore.nbias) v(x1.xcore.xpreamp.pbleed) i(vanalog) v(x1.xcore.prep) v(x1.xcore.pren)
 .endc
 .end

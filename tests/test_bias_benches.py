@@ -107,3 +107,35 @@ def test_macro_bias_needs_a_settled_window_after_ready():
     edges = [0.5e-6 + k * 1e-6 for k in range(12)]
     with pytest.raises(SystemExit):
         macro.bias_at_first_decision(time, wave, edges, 7.51e-6)
+
+
+# OFFSET AT THE FIRST DECISION
+def preamp_output(time, edges, bits, gain, offset_kick):
+    """gain times +-10 mV per bit, held from half a period before its edge, plus an input-referred
+    offset (volts) at time zero decaying with tau."""
+    output = np.full_like(time, -gain * 0.010)
+    for edge, bit in zip(edges, bits):
+        output[time >= edge - 0.5e-6] = gain * (0.010 if bit else -0.010)
+    size, tau = offset_kick
+    return output + gain * size * np.exp(-time / tau)
+
+
+@pytest.mark.parametrize("gain, bits", [(2.4, [1, 0, 1, 1, 0, 0, 1, 0] * 5), (4.8, [0, 1, 0, 0, 1, 1, 0, 1] * 5)])
+def test_macro_offset_at_ready_is_referred_through_the_settled_gain(gain, bits):
+    macro = load("macro_post")
+    time = np.arange(0, 48e-6, 2e-9)
+    edges = [8.5e-6 + k * 1e-6 for k in range(len(bits))]
+    output = preamp_output(time, edges, bits, gain, (0.002, 2e-6))
+    error, found = macro.offset_at_first_decision(time, output, edges, bits, edges[0], 0.010)
+    assert found == pytest.approx(gain, rel=0.01)
+    # read 2 ns before 8.5 us
+    assert error == pytest.approx(0.002 * np.exp(-(8.5e-6 - 2e-9) / 2e-6), rel=0.02)
+
+
+def test_macro_offset_at_ready_refuses_a_run_without_settled_decisions():
+    macro = load("macro_post")
+    time = np.arange(0, 20e-6, 2e-9)
+    edges = [8.5e-6 + k * 1e-6 for k in range(4)]
+    output = preamp_output(time, edges, [1, 1, 1, 0], 2.4, (0.0, 1e-6))
+    with pytest.raises(SystemExit):
+        macro.offset_at_first_decision(time, output, edges, [1, 1, 1, 0], edges[0], 0.010)
