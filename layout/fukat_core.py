@@ -540,8 +540,8 @@ PREAMP_PORTS = ["vdda", "vdd_pre", "vssa", "en_pre", "inp", "inn", "outp", "outn
 BLEED_SOURCE = "vdda"
 BLEED_GATE = "pbleed"
 DEPTH = 6                                                  # devices in series in a CAT unit
-CAT_LEFT = ["dummy", "n2", "p2", "n1", "p1", "n2", "p2", "n0", "nhalf1", "nhalf2", "dummy"]   # bottom to top
-CAT_RIGHT = ["dummy", "p2", "n2", "p1", "n1", "p2", "n2", "p0", "phalf1", "phalf2", "dummy"]
+CAT_LEFT = ["dummy", "n2", "p2", "n1", "p1", "n2", "p2", "n0", "dummy", "dummy"]   # bottom to top
+CAT_RIGHT = ["dummy", "p2", "n2", "p1", "n1", "p2", "n2", "p0", "cal", "dummy"]
 FINGERS = ["fingern0", "fingern1", "fingern2", "fingerp0", "fingerp1", "fingerp2"]
 
 # drain, gate, source, width, length
@@ -550,7 +550,7 @@ SMALL_NFETS = [
     ("fingern0", "trim0", BLEED_GATE, 0.42, 0.5), ("fingern1", "trim1", BLEED_GATE, 0.42, 0.5), ("fingern2", "trim2", BLEED_GATE, 0.42, 0.5),
     ("fingerp0", "trim0_b", BLEED_GATE, 0.42, 0.5), ("fingerp1", "trim1_b", BLEED_GATE, 0.42, 0.5), ("fingerp2", "trim2_b", BLEED_GATE, 0.42, 0.5),
     ("enable_b", "en_pre", "vssa", 0.42, 0.5), ("outp", "enable_b", "vssa", 0.42, 1.0), ("outn", "enable_b", "vssa", 0.42, 1.0),
-    ("cal_b", "cal", "vssa", 0.42, 0.5), ("halfsteer", "cal_b", "outn", 0.42, 0.5), ("halfsteer", "cal", "outp", 0.42, 0.5),
+    ("cal_b", "cal", "vssa", 0.42, 0.5), ("steern", "cal_b", BLEED_GATE, 0.42, 0.5), ("steerp", "cal", BLEED_GATE, 0.42, 0.5),
     ("pbleed", "en_pre", "sinkon1", 1.0, 0.5), ("pbleed", "en_pre", "sinkon2", 1.0, 0.5),
     ("pbleed", "kick", "kickpull", 1.0, 0.5), ("kickpull", "nbias", "vssa", 2.0, 1.0), ("kick", "sense", "vssa", 0.42, 0.5),
 ]
@@ -568,7 +568,7 @@ SMALL_PFETS = [
     ("fingerp1", "trim1", BLEED_GATE, 0.42, 0.5), ("fingerp1", "trim1_b", BLEED_SOURCE, 0.42, 0.5),
     ("fingerp2", "trim2", BLEED_GATE, 0.42, 0.5), ("fingerp2", "trim2_b", BLEED_SOURCE, 0.42, 0.5),
     ("enable_b", "en_pre", "vdda", 0.42, 0.5),
-    ("cal_b", "cal", "vdda", 0.42, 0.5), ("halfsteer", "cal", "outn", 0.42, 0.5), ("halfsteer", "cal_b", "outp", 0.42, 0.5),
+    ("cal_b", "cal", "vdda", 0.42, 0.5), ("steern", "cal_b", "vdda", 0.42, 0.5), ("steerp", "cal", "vdda", 0.42, 0.5),
     ("pbleed", "en_pre", "vdda", 0.42, 0.5), ("sense", "en_pre", "vdda", 0.42, 0.5), ("kick", "sense", "vdda", 0.42, 0.5),
     ("replica", "replica", "vdda", 1.0, 8), ("follow", "replica", "vdda", 1.0, 8),
     ("clampsense", "pbleed", "vdda", 1.0, 8), ("sense", "pbleed", "clampsense", 1.0, 8),
@@ -630,19 +630,19 @@ def draw_preamp(layout):
     bands.append(band)
 
     # CLAMP REFERENCE AND LINE FOLLOWERS
-    # The clamp's five reference units share one diffusion, with the four nodes inside left
-    # uncontacted.
+    # The clamp's three w=0.5 reference devices share one diffusion, with the two nodes inside
+    # left uncontacted.
     band = Band(core)
     base = top + 0.6
     tap_strip(core, band, "p", 0.3, 125.0, base, "vssa")
-    clamp = core.transistors("n", left + 0.5, base + 1.3, 1.0, 16, 0.45, ["nbias"] * 5, contacted={0, 5})
+    clamp = core.transistors("n", left + 0.5, base + 1.3, 0.5, 16, 0.45, ["nbias"] * 3, contacted={0, 3})
     clamp_bar = clamp.bar_y(+1)
-    for index in range(5):
+    for index in range(3):
         core.finger_to(clamp, index, clamp_bar)
     core.poly_bar(clamp.gates[0] - 8, clamp.gates[-1] + 8, clamp_bar, clamp.gates)
     band.strip(clamp, 0, "sense")
-    band.strip(clamp, 5, "vssa")
-    band.stub(clamp.gates[2], clamp_bar, "nbias", contact=True)
+    band.strip(clamp, 3, "vssa")
+    band.stub(clamp.gates[1], clamp_bar, "nbias", contact=True)
     small_row(core, band, "n", clamp.right + 1.2, base + 1.3, LINE_NFETS)
     top = band.place(base + 1.3 + 5.0 + 1.0)
     bands.append(band)
@@ -700,9 +700,9 @@ def draw_preamp(layout):
     row_y = base + 1.6
 
     # main bleeds on a shared source, outp left
-    # Each is one w=7.6 finger. Two 3.8 um fingers fall in another model bin, which moved the
-    # bleed current enough to put the gain near 6.
-    main = core.transistors("p", left, row_y, 7.6, 8, 0.45, [BLEED_GATE] * 2)
+    # Each is one w=7.3 finger. Split in two, the fingers fall in another model bin, which moved
+    # the bleed current enough to put the gain near 6.
+    main = core.transistors("p", left, row_y, 7.3, 8, 0.45, [BLEED_GATE] * 2)
     main_bar = main.bar_y(+1)
     for index in range(2):
         core.finger_to(main, index, main_bar)
@@ -737,11 +737,11 @@ def draw_preamp(layout):
     bands.append(band)
 
     # CAT ARRAY
-    # Two mirrored columns: the drains face each other across a channel that holds the outn,
-    # source and outp columns, and the sources lie on the outer edges. Units alternate outn and
-    # outp side along each column and across the channel. Only the end strips of a unit are
-    # contacted, so the nodes inside stay apart. Each finger net has a met1 column over one gate of
-    # every unit, the same gate in both columns counted from the channel.
+    # Two mirrored columns: the drains face each other across a channel that holds the outn and
+    # outp columns, and the sources lie on the outer edges. Units alternate outn and outp side
+    # along each column and across the channel. Only the end strips of a unit are contacted, so
+    # the nodes inside stay apart. Each finger net has a met1 column over one gate of every unit,
+    # the same gate in both columns counted from the channel.
     band = Band(core)
     array_y = []
     y = top + 1.0
@@ -752,17 +752,15 @@ def draw_preamp(layout):
     left_x = left + 0.5
     right_x = left_x + DEPTH * pitch + 3.2
     channel = left_x + DEPTH * pitch + 1.6
-    columns = {"outn": channel - 0.8, BLEED_SOURCE: channel, "outp": channel + 0.8}
-    column_bottom = {"outn": array_y[0], "outp": array_y[0]}
+    columns = {"outn": channel - 0.8, "outp": channel + 0.8}
     finger_x = {}
     for column, (order, mirrored, x0) in enumerate(((CAT_LEFT, False, left_x), (CAT_RIGHT, True, right_x))):
         inward = -1 if mirrored else 1
         for index, net in enumerate(FINGERS):
             finger_x[(column, net)] = x0 + pitch * (DEPTH - index - 0.5 if mirrored else index + 0.5)
-        half_x = finger_x[(column, FINGERS[0])] + 2.0 * inward
+        cal_x = finger_x[(column, FINGERS[0])] + 2.0 * inward
         for level, name in enumerate(order):
             dummy = name == "dummy"
-            half = name[1:] in ("half1", "half2")
             count = DEPTH
             unit = core.transistors("p", x0, array_y[level], 1.0, 8, 0.45, [name] * count,
                                     contacted=None if dummy else {0, count})
@@ -771,9 +769,7 @@ def draw_preamp(layout):
                 core.finger_to(unit, index, bar)
             core.box(POLY, unit.gates[0] - 4, bar - BAR / 2, unit.gates[-1] + 4, bar + BAR / 2)
             inner = unit.strips[0] if mirrored else unit.strips[-1]
-            outer = unit.strips[-1] if mirrored else unit.strips[0]
-            if not half:
-                core.strip_to_metal(unit, count if mirrored else 0)
+            core.strip_to_metal(unit, count if mirrored else 0)
             if dummy:
                 # every strip, gate and end on the source, so LVS drops all six
                 core.box(LI, unit.strips[0] - 0.085, unit.mid - 0.085, unit.strips[-1] + 0.085, unit.mid + 0.085)
@@ -782,36 +778,28 @@ def draw_preamp(layout):
                 core.box(LI, x - 0.085, unit.mid, x + 0.085, bar + 0.175)
                 core.npc_box(x - 0.185, bar - 0.185, x + 0.185, bar + 0.185)
                 continue
-            side = name[0]
-            x = half_x if half else finger_x[(column, f"finger{side}{name[1]}")]
+            x = cal_x if name == "cal" else finger_x[(column, f"finger{name[0]}{name[1]}")]
             core.square(LICON, x, bar, CUT)
             core.box(LI, x - 0.085, bar - 0.165, x + 0.085, bar + 0.165)
             core.npc_box(x - 0.185, bar - 0.185, x + 0.185, bar + 0.185)
             core.mcon(x, bar)
 
-            # A half unit is twelve in series, folded over two rows: the lower row's inner end is
-            # the drain, the upper row's inner end the source, and the outer ends meet on li
-            # under the source column. Each drain rises on its own met1 column over the inner
-            # strip, halfsteer on the left and outp on the right, so both halves stay mirrored.
-            if name.endswith("half1"):
+            # cal unit, gates on pbleed and drain up to calsplit
+            # The drain stays out of the channel and rises on met1 over the inner strip to the band.
+            if name == "cal":
+                core.box(MET1, x - 0.16, bar, x + 0.16, array_y[-1] + 1.5)
+                band.stub(x, array_y[-1] + 1.5, BLEED_GATE)
                 core.strip_to_metal(unit, 0 if mirrored else count, y2=array_y[-1] + 1.0)
-                band.stub(inner, array_y[-1] + 1.0, "halfsteer" if side == "n" else "outp")
+                band.stub(inner, array_y[-1] + 1.0, "calsplit")
                 continue
-            net = "outn" if side == "n" else "outp"
-            if name.endswith("half2"):
-                net = BLEED_SOURCE
-                core.box(LI, outer - 0.085, array_y[level - 1] + 0.5, outer + 0.085, unit.mid)
-                column_bottom.setdefault(BLEED_SOURCE, unit.mid - 0.5)
 
             # The left column's inner runs sit above the centre line and the right column's
             # below, because the runs of one level cross each other in the channel.
-            column_x = columns[net]
+            column_x = columns["outn" if name[0] == "n" else "outp"]
             y = unit.mid - 0.28 * inward
             core.box(LI, min(inner, column_x) - 0.165, y - 0.085, max(inner, column_x) + 0.165, y + 0.085)
             core.box(LI, column_x - 0.165, y - 0.165, column_x + 0.165, y + 0.165)
             core.mcon(column_x, y)
-        core.box(MET1, half_x - 0.16, array_y[len(order) - 3] + 1.3, half_x + 0.16, array_y[-1] + 1.5)
-        band.stub(half_x, array_y[-1] + 1.5, BLEED_GATE)
         edge = (x0 + DEPTH * pitch) if mirrored else x0
         core.box(MET1, edge - 0.13, array_y[0], edge + 0.13, array_y[-1] + 1.0)
         band.stub(edge, array_y[-1] + 1.0, BLEED_SOURCE)
@@ -819,18 +807,33 @@ def draw_preamp(layout):
         core.box(MET1, x - 0.16, array_y[0] + 1.0, x + 0.16, array_y[-1] + 1.5)
         band.stub(x, array_y[-1] + 1.5, net)
     for net, x in columns.items():
-        core.box(MET1, x - 0.16, column_bottom[net], x + 0.16, array_y[-1] + 1.0)
+        core.box(MET1, x - 0.16, array_y[0], x + 0.16, array_y[-1] + 1.0)
         band.stub(x, array_y[-1] + 1.0, net)
+    array_right = right_x + DEPTH * pitch
+
+    # cal cascodes right of the array
+    # XCAL_FIXED (F), XCAL_STEERP (P), XCAL_STEERN (N) and XCAL_DUMMY (D) are two w=4 fingers each,
+    # F P N D D N P F, so all four share one centroid. Neighbours share a drain, which gives each
+    # output two drain strips, and the end dummies are tied to calsplit.
+    gates = ["dummy", BLEED_GATE, "steerp", "steern", "vdda", "vdda", "steern", "steerp", BLEED_GATE, "dummy"]
+    cascode = core.transistors("p", array_right + 2.7, array_y[-1] - 3.4, 4.0, 2.0, 0.45, gates)
+    for index in range(1, 9):
+        head_x, head_y = core.gate_head(cascode, index, +1)
+        band.stub(head_x, head_y, gates[index], contact=True)
+    dummy_to_strip(core, cascode, 0, 0)
+    dummy_to_strip(core, cascode, 9, 10)
+    drains = {2: "outp", 4: "outn", 6: "outn", 8: "outp"}
+    for index in range(len(cascode.strips)):
+        band.strip(cascode, index, drains.get(index, "calsplit"))
 
     # n-tap across the middle of the array, within 15 um of every unit
     tap_y = array_y[4] + 2.0
-    core.tap("n", 0.6, tap_y, right_x + DEPTH * pitch + 0.9, tap_y + 0.34)
+    core.tap("n", 0.6, tap_y, cascode.right, tap_y + 0.34)
     core.mcon(1.0, tap_y + 0.17)
     core.box(MET1, 1.0 - 0.16, tap_y, 1.0 + 0.16, array_y[-1] + 1.0)
     band.stub(1.0, array_y[-1] + 1.0, "vdda")
     top = band.place(array_y[-1] + 2.3)
     bands.append(band)
-    array_right = right_x + DEPTH * pitch
 
     # SPINES
     # A net on more than one band, and every port, gets a met3 spine right of the devices.
@@ -852,7 +855,7 @@ def draw_preamp(layout):
 
     # WELL AND BOUNDARY
     cell_right = spine_left + SPINE_PITCH * len(spine_nets)
-    core.box(NWELL, 0.1, well_bottom, 130.6, array_y[-1] + 2.0)
+    core.box(NWELL, 0.1, well_bottom, max(130.6, cascode.right + 0.6), array_y[-1] + 2.0)
     core.box(BOUNDARY, 0.0, 0.0, cell_right, top + 0.3)
     core.finish()
     return core.cell
