@@ -150,8 +150,9 @@ limit is the regeneration share of the 20 ns decision budget at ss_cold.
 Preamp
 ------
 
-The cell is 136.6 um wide and 121.5 um tall (16,597 um2). The CAT array takes the left 111 um of
-its levels and the met3 spines lie right of it, over the wider rows below. From the bottom up it holds:
+The cell is 137.4 um wide and 121.9 um tall (16,749 um2). The CAT array takes the left 107 um of
+its levels, with the cal cascodes right of it, and the met3 spines lie over the right 29 um, above
+the cascodes and the wider rows below. From the bottom up it holds:
 
 .. list-table::
    :header-rows: 1
@@ -164,26 +165,28 @@ its levels and the met3 spines lie right of it, over the wider rows below. From 
        alternating and the gates on one nbias bar, and beside them the bias line's reference sink
        and first switched sink
    * - clamp reference
-     - the clamp's five w=1 l=16 reference units in series on one diffusion, the four nodes inside
-       uncontacted, then the second switched sink, the level shift and the three line followers
+     - the clamp's three w=0.5 l=16 reference devices in series on one diffusion, the two nodes
+       inside uncontacted, then the second switched sink, the level shift and the three line
+       followers
    * - degeneration
      - four straight res_high_po segments of 47.5 um, A B B A from the bottom (A is XRDEGENP),
        each row 2.5 um right of the one below so that every head has a free column for its stub.
        A1 and A2 are joined on met1 at their right heads, and so are B1 and B2
    * - small nfets
-     - right of the resistors, the trim, cal and enable inverters, the pass devices, the cal
-       steering nfets, the output clamps, the sink switches and the clamp's switch, pull-down and
-       inverter, one island each with its gate contact above
+     - right of the resistors, the trim, cal and enable inverters, the pass devices, the nfets of
+       the cal gate drivers, the output clamps, the sink switches and the clamp's switch, pull-down
+       and inverter, one island each with its gate contact above
    * - input pair
      - four islands A B B A (A is XINP, B is XINN), each two w=2 l=2 fingers on a shared drain with
        a dummy at either end tied to the source
    * - n-tap and bleed row
-     - the two main bleeds as one w=7.6 l=8 finger each on a shared source, the diode loads as
-       AABBBBAA in w=2 fingers with a dummy at each end, and the pfets of the inverters, switches
-       and holds, the bias line's replica and mirror and the clamp's two sense devices, one island
-       each
+     - the two main bleeds as one w=7.3 l=8 finger each on a shared source, the diode loads as
+       AABBBBAA in w=2 fingers with a dummy at each end, and the pfets of the inverters, switches,
+       cal gate drivers and holds, the bias line's replica and mirror and the clamp's two sense
+       devices, one island each
    * - CAT array
-     - two columns of eleven rows with an n-tap across the middle, described below
+     - two columns of ten rows with an n-tap across the middle, and the four cal cascodes at the
+       top right, described below
 
 The n-well covers the bleed row and the array and is tied to vdda by both n-tap strips. Every
 port is labelled on its met3 spine.
@@ -207,8 +210,8 @@ CAT array
 
 Each unit is six w=1 l=8 pfets in series on one diffusion. Only the two end strips are contacted,
 so the five nodes inside stay separate nets, and the six gates meet on a poly bar above the unit.
-The units sit in two mirrored columns, drains facing a channel that holds the outn, vdda and outp
-met1 columns, and sources (vdda) on the outer edges:
+The units sit in two mirrored columns, drains facing a channel that holds the outn and outp met1
+columns, and sources (vdda) on the outer edges:
 
 .. list-table::
    :header-rows: 1
@@ -241,41 +244,51 @@ met1 columns, and sources (vdda) on the outer edges:
      - n0
      - p0
    * - 9
-     - nh, lower row
-     - ph, lower row
+     - dummy
+     - cal
    * - 10
-     - nh, upper row
-     - ph, upper row
-   * - 11
      - dummy
      - dummy
 
-Here n2 is a unit of bit 2 on the outn side (fingern2) and p2 one on the outp side. nh and ph are
-the half units, each twelve devices in series folded over two rows: the lower row's inner end is
-the drain, the upper row's inner end the source, which reaches the vdda column in the channel,
-and the two outer ends meet on li under the source column. Units alternate sides along each
-column and across the channel, so each bit's outn and outp units are neighbours. Each finger net
-has a met1 column over the same gate of every unit, counted from the channel, and a unit's bar is
-contacted only under its own column. The half units' gates are always on pbleed, through a column
-2 um inside the fingern0 column. The dummies have every strip contacted and tied with the gates to
-the source, so LVS drops all six of their devices.
+Here n2 is a unit of bit 2 on the outn side (fingern2) and p2 one on the outp side. Units alternate
+sides along each column and across the channel, so each bit's outn and outp units are neighbours.
+Each finger net has a met1 column over the same gate of every unit, counted from the channel, and
+a unit's bar is contacted only under its own column. The dummies have every strip contacted and
+tied with the gates to the source, so LVS drops all six of their devices. The dummy at position 9
+on the left mirrors the cal unit, so both columns keep the same surroundings.
 
-The half units' drains do not join the channel. Each rises on its own met1 column over its inner
-strip to the band above the array, halfsteer on the left and outp on the right, so the two half
-units keep mirrored surroundings. halfsteer has its own spine down to the cal steering switches,
-whose nfets sit in the small nfet row and pfets in the bleed row. With cal low it is joined to
-outn, with cal high to outp.
+The cal unit (XCAL_UNIT) is an ordinary unit with its gates on pbleed, through a column 2 um inside
+the fingern0 column. Its drain does not join the channel. It rises on its own met1 column over the
+inner strip to calsplit in the band above the array.
 
 The drain runs of one level cross each other in the channel, so the left column's runs sit 0.28 um
 above the unit's centre line and the right column's 0.28 um below.
 
+Cal cascodes
+~~~~~~~~~~~~
+
+The four cascodes sit right of the array's top levels, under the spines, as one row of two w=4
+fingers each with a dummy at either end: dummy, F, P, N, D, D, N, P, F, dummy. F is XCAL_FIXED, P
+XCAL_STEERP, N XCAL_STEERN and D XCAL_DUMMY, so all four share one centroid and a linear gradient
+does not move the split between F and the steering cascode. F and P share their outp drain strips
+and N and D their outn strips, which gives each output two drain strips in the row. Every other
+strip is calsplit, and the end dummies have the gate and both strips on calsplit, so LVS drops
+them. The row lies in the array's n-well, and the array's n-tap is extended to its right end.
+
+The w=4 fingers fall in another model bin than w=8. Only the match of F against the steering
+cascode sets the split, and in the extracted bench at tt calsplit sits 12 mV lower than in the
+schematic, which gives the cal unit slightly more headroom.
+
+In the band above the array the calsplit track lies between the outn and outp tracks, so both
+outputs couple to it alike (7.3 and 6.6 fF). Next to outp alone it took 7.2 fF from outp and
+almost none from outn.
+
 Checks
 ~~~~~~
 
-``signoff run signoff/fukat_preamp.toml`` finds zero DRC errors with the kit's KLayout deck (one
-thread) and with Magic's full rules, and LVS matches 179 devices and 13 ports after parallel
-fingers and series resistor segments are merged and the dummies dropped. It ends with SIGNOFF
-FAIL, because the gain row misses its limit at ff_hot on the schematic as well (see Gain).
+``signoff run signoff/fukat_preamp.toml`` ends with SIGNOFF PASS. It finds zero DRC errors with the
+kit's KLayout deck (one thread) and with Magic's full rules, and LVS matches 163 devices and 13
+ports after parallel fingers and series resistor segments are merged and the dummies dropped.
 ``signoff extract signoff/fukat_preamp.toml fukat_preamp`` repeats the match in about 2 s.
 The planted fault ``layout_cat_finger`` draws the lowest outn-side unit of bit 2 with five fingers,
 and LVS fails on it.
@@ -290,27 +303,28 @@ extracts, is:
      - Wiring capacitance (fF)
      - Largest parts (fF)
    * - outp, outn
-     - 88.3, 93.2
-     - to vdda 30.0 and 16.4, outn to vssa 16.1, outp to outn 13.4
-   * - halfsteer
-     - 57.8
-     - to cal_b 10.0, to pbleed 8.7, to vdda 5.4
+     - 89.2, 91.0
+     - to vdda 30.7 and 18.3, outp to outn 13.4, outn to vssa 13.6
+   * - calsplit
+     - 24.7
+     - to outp 7.3, to outn 6.6, to vdda 4.3
    * - inp, inn
      - 24.7, 23.5
-     - to their own source 10.0 and 9.4, inp to inn 8.2
+     - to their own source 9.9 and 9.4, inp to inn 8.2
    * - pbleed
-     - 169.9
-     - to vdda 63.7, to trim2_b 15.5, to fingern0 15.4
+     - 137.5
+     - to vdda 35.9, to trim2_b 15.4, to fingern0 13.7
    * - nbias
-     - 85.0
-     - to vssa 69.0, to tail 2.9
+     - 79.5
+     - to vssa 61.4, to vdda 2.9, to tail 2.8
 
 Gain
 ~~~~
 
-The preamp bench biases the preamp from the reference block behind two headers, holds code 4
-with cal low and takes the differential gain from a ±2 mV sweep at 0.9 V common mode. The limit is the 2 to 3 of
-the budget.
+The preamp bench biases the preamp from the reference block behind two headers and holds code 4
+with cal low. At 0.9 V common mode it steps the input from -2 mV to +2 mV once the reference and
+the bleed line have settled, and takes the differential gain from the two settled outputs. The
+limit is the 2 to 3 of the budget.
 
 .. list-table::
    :header-rows: 1
@@ -320,25 +334,24 @@ the budget.
      - Extracted
      - Output common mode, extracted (V)
    * - tt
-     - 2.62
-     - 2.63
-     - 0.89
+     - 2.36
+     - 2.37
+     - 0.88
    * - ss_cold
-     - 2.45
-     - 2.47
-     - 0.65
+     - 2.24
+     - 2.25
+     - 0.64
    * - ff_hot
-     - 3.12
-     - 3.09
-     - 1.16
+     - 2.72
+     - 2.70
+     - 1.15
 
-Both half units now bleed at every cal setting, which raised the gain by 0.07 to 0.12 on the
-schematic. At ff_hot the schematic is 0.12 and the drawing 0.09 above the limit, so the row fails
-on the circuit and not on the drawing.
+The drawing follows the schematic within 0.02 at every corner. The smallest margin is 0.25, at
+ss_cold.
 
 A first drawing with each main bleed split into two 3.8 um fingers gave a gain of 5.6 to 7.6. The
 narrower fingers fall in another model bin and carry more current at the same gate voltage, which
-starves the diode loads. The main bleeds are therefore drawn as one w=7.6 finger each. The
+starves the diode loads. The main bleeds are therefore drawn as one w=7.3 finger each. The
 diode loads in w=2 fingers move the output common mode by about 40 mV and the gain by under 1%.
 
 Traps

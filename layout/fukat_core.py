@@ -784,8 +784,9 @@ def draw_preamp(layout):
             core.npc_box(x - 0.185, bar - 0.185, x + 0.185, bar + 0.185)
             core.mcon(x, bar)
 
-            # cal unit, gates on pbleed and drain up to calsplit
-            # The drain stays out of the channel and rises on met1 over the inner strip to the band.
+            # cal unit
+            # Its drain stays out of the channel and rises on met1 over the inner strip to calsplit
+            # in the band above.
             if name == "cal":
                 core.box(MET1, x - 0.16, bar, x + 0.16, array_y[-1] + 1.5)
                 band.stub(x, array_y[-1] + 1.5, BLEED_GATE)
@@ -814,7 +815,9 @@ def draw_preamp(layout):
     # cal cascodes right of the array
     # XCAL_FIXED (F), XCAL_STEERP (P), XCAL_STEERN (N) and XCAL_DUMMY (D) are two w=4 fingers each,
     # F P N D D N P F, so all four share one centroid. Neighbours share a drain, which gives each
-    # output two drain strips, and the end dummies are tied to calsplit.
+    # output two drain strips, and the end dummies are tied to calsplit. The w=4 fingers fall in
+    # another model bin than w=8. The split depends only on their match, and calsplit sits about
+    # 12 mV lower than in the schematic at tt, which leaves the cal unit a little more headroom.
     gates = ["dummy", BLEED_GATE, "steerp", "steern", "vdda", "vdda", "steern", "steerp", BLEED_GATE, "dummy"]
     cascode = core.transistors("p", array_right + 2.7, array_y[-1] - 3.4, 4.0, 2.0, 0.45, gates)
     for index in range(1, 9):
@@ -832,7 +835,8 @@ def draw_preamp(layout):
     core.mcon(1.0, tap_y + 0.17)
     core.box(MET1, 1.0 - 0.16, tap_y, 1.0 + 0.16, array_y[-1] + 1.0)
     band.stub(1.0, array_y[-1] + 1.0, "vdda")
-    top = band.place(array_y[-1] + 2.3)
+    # calsplit between the output tracks, so both outputs couple to it alike
+    top = band.place(array_y[-1] + 2.3, ("outn", "calsplit", "outp"))
     bands.append(band)
 
     # SPINES
@@ -855,7 +859,7 @@ def draw_preamp(layout):
 
     # WELL AND BOUNDARY
     cell_right = spine_left + SPINE_PITCH * len(spine_nets)
-    core.box(NWELL, 0.1, well_bottom, max(130.6, cascode.right + 0.6), array_y[-1] + 2.0)
+    core.box(NWELL, 0.1, well_bottom, cascode.right + 0.6, array_y[-1] + 2.0)
     core.box(BOUNDARY, 0.0, 0.0, cell_right, top + 0.3)
     core.finish()
     return core.cell
