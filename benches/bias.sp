@@ -1,6 +1,5 @@
 fukat reference start-up, current and loop gain
 .include netlist/wires/fukat_bias_wires.spice
-.include netlist/wires/fukat_preamp_wires.spice
 .option num_threads=1 method=gear
 
 * SUPPLIES AND ENABLES
@@ -26,7 +25,6 @@ Vcal cal 0 0
 Vcm common 0 0.9
 Xpreheader vdda_pre en_pre vdd_pre 0 fukat_header
 Xpreamp vdda_pre vdd_pre 0 en_pre common common outp outn nbias trim0 trim1 trim2 cal fukat_preamp
-Xprewires vdda_pre vdd_pre 0 en_pre common common outp outn nbias trim0 trim1 trim2 cal fukat_preamp_wires
 
 * MEASURED UNITS
 * One CAT step stack on the preamp's bleed line, as the preamp builds it, and one tail unit.

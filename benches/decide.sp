@@ -5,8 +5,8 @@
 * SUPPLY, ENABLES IN WAKE ORDER, STROBE
 Vanalog vdda 0 {vdd}
 Vref enable_ref 0 pwl(0 0 0.2u 0 0.201u {vdd})
-Vpre enable_pre 0 pwl(0 0 2.2u 0 2.201u {vdd})
-Vlat enable_lat 0 pwl(0 0 3.2u 0 3.201u {vdd})
+Vpre enable_pre 0 pwl(0 0 1.2u 0 1.201u {vdd})
+Vlat enable_lat 0 pwl(0 0 2.2u 0 2.201u {vdd})
 Rref enable_ref en_ref 1k
 Rpre enable_pre en_pre 1k
 Rlat enable_lat en_lat 1k
@@ -20,8 +20,9 @@ Cdout dout 0 10f
 
 * TIA OUTPUT
 * Each bit changes in the middle of the strobe's low phase, so that neither strobe edge sees
-* the input's own step and the pins show only kickback there. A 1 from 5.25 us, decided at 5.5 us.
-Vdifference difference 0 pulse(-10m 10m 5.25u 1n 1n 999n 2u)
+* the input's own step and the pins show only kickback there. A 1 from 7.25 us, decided at 7.5 us,
+* 6.3 us after en_pre, as the sequencer allows before its first decision.
+Vdifference difference 0 pulse(-10m 10m 7.25u 1n 1n 999n 2u)
 Bpositive tia_p 0 V=0.9+0.5*v(difference)
 Bnegative tia_n 0 V=0.9-0.5*v(difference)
 Rpositive tia_p inp 5k
@@ -31,7 +32,7 @@ Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 cal dout fuka
 
 .control
 set num_threads=1
-tran 1n 205.4u 0 10n
+tran 1n 207.4u 0 10n
 let kick = v(inp) - v(inn) - v(tia_p) + v(tia_n)
 wrdata decide.txt v(strobe) v(dout) kick
 .endc

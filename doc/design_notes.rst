@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each design failure met while building the first whole circuit, with its cause and fix. All
-figures are from schematic simulations in ngspice 45 with the SKY130 models.
+Each design failure met while building the circuit, with its cause and fix. Figures are from
+ngspice 45 with the SKY130 models, on the schematic unless a note says extracted.
 
 Reference
 ---------
@@ -90,6 +90,28 @@ Reference
   device on ideal sources showed its current creeping 3 to 10% over several microseconds after
   a gate step. The bias bench uses the gear method, under which the current is flat.
 
+* **Attempt 4: less gate on nbias.** The clamp's trip reference was five w=1 l=16 nfets in series
+  on nbias (80 um2 of gate on a device 80 um long). Its channels form in about 3 us, and nbias sagged
+  15 mV while they did, which held the tail 16% low 2 us after en_ref. Three w=0.5 l=16 devices in
+  series carry the same 0.15 to 0.18 of a unit with a third of the gate and a sixth of the
+  transit time. The tail now comes within 2% in 1.70, 2.35 and 1.85 us at tt, ss_cold and ff_hot
+  (bias bench, schematic). Two w=0.42 l=20 devices gave the same ratio but no operating point at
+  ss and 0 C (the model returned NaN), so they were not used.
+* **Attempt 5: shorter core devices.** With the core at w=20 l=0.5 (the same W/L) the tail settled in
+  1.46 and 1.98 us at tt and ss_cold, but the current rose to 1.21 to 1.24 of UT·ln4/R at ff_hot,
+  outside the bench's 20% guard, and w=30 l=0.75 was slower than l=1 (2.24 us at tt). The core
+  stays at w=40 l=1. bias_startup stays open at ss_cold (2.35 us) and on mismatch samples (up to
+  3.4 us at ss_cold).
+* **Start-up figure on the reference's own output.** The bias bench now times the start-up on the
+  tail current that the reference delivers through nbias, with the preamp loading nbias. The step
+  stack on the bleed line is printed beside it as bleed_start_us (4.8 us at tt): that line belongs
+  to the preamp, forms with en_pre, and a six-device stack needs microseconds to form its channels.
+  Its state at the first decision is judged by the macro bench rows instead.
+* **Bleed line still 1.5 mV off at the first decision (ss_cold).** After the cal change below the
+  twelve-device half units hung on pbleed and needed about 8 us after en_pre to form their channels,
+  during which the line sat 1.5 to 2 mV high. With the half units gone and en_pre moved to edge 3,
+  the lines are within 0.004 mV at the first decision at every corner.
+
 Preamp and CAT
 --------------
 
@@ -167,6 +189,33 @@ Calibration pin and trim search
   bisection were read 300 ns after the strobe. Reading at 150 ns gives the same offsets at tt and
   ss_cold and saves a quarter of the bisection time. A strobe only 20 ns after the operating
   point moved the offset by 0.7 mV, so the strobe stays 100 ns after it.
+
+* **Half units too slow to switch.** The macro search picked code 3 on two of four samples whose
+  right code was 4, with votes such as 0000111. A twelve-device stack switched at its gates forms
+  its channels from the top down, one device after the other, at its own 9 nA: the half step was
+  still 2.4 mV short six periods after cal rose (channel transit of an 96 um channel). Unit stacks,
+  48 um long, settle within 0.2 mV by the fourth edge.
+* **Steered half unit moved the latch's load.** The first fix kept the half units on and steered
+  one drain between outn and outp with switches. The span bench then gave a half step of 1.80 mV at
+  tt where the preamp outputs moved by the full 3.7 mV: with cal high the steered node's capacitance
+  sat on outp, and the latch's kickback shifted the decision by about 2 mV.
+* **Cal from a split unit.** One always-on unit stack feeds four matched w=8 l=2 cascodes. One goes
+  to outp, one to outn while cal is low and to outp while it is high, and one sits off on outn, so
+  each output carries two cascode drains in both states. The cascodes run at a twentieth of the
+  unit's current density, which keeps the unit's drain about 0.2 V below vdda. The half step is now
+  0.98 to 1.00 of half the mean step at every corner, the span is symmetric (22.5 mV each way at
+  ss_cold), and a cal change settles within 0.05 mV by the fourth edge.
+* **Preamp gain above 3 at ff_hot.** With both half units on, the gain bench gave 3.12 at ff_hot.
+  The main bleeds went from w=7.6 to w=7.3, which leaves more current in the diodes: 2.36, 2.24 and
+  2.72 at tt, ss_cold and ff_hot.
+* **Operating point missed at ss_cold.** The preamp's gain bench swept a DC input, and the
+  reference's operating point failed at ss_cold once the clamp reference changed. The bench now
+  starts the reference in a transient and steps the input after it has settled.
+* **Settling judged on the lines only.** The retrim rows judged nbias and pbleed, which settle long
+  before the stacks that hang on them carry their final current. The retrim deck also reads the
+  preamp's output just before each decision and refers its distance from settled to the input,
+  and the macro bench does the same at the first decision after ready. The retrim input is zero,
+  as in the search; at 10 mV the reading also carried the gain's change during the line's recovery.
 
 StrongARM and SR latch
 ----------------------

@@ -10,7 +10,7 @@ ENABLE_AT = 1.2e-6
 # pattern's first bit is decided on edge 9.
 PATTERN_EDGE = FIRST_STROBE + 9 * PERIOD
 DECIDE_COUNT = 200
-DECIDE_FIRST_EDGE = 5.5e-6
+DECIDE_FIRST_EDGE = 7.5e-6
 WINDOW = 20e-9
 # Kickback is read from 10 ns before each strobe edge to 200 ns after it, clear of the
 # decide bench's input steps in the middle of the low phase.

@@ -1,7 +1,5 @@
 .include wires/fukat_header_wires.spice
 .include wires/fukat_bias_wires.spice
-.include wires/fukat_preamp_wires.spice
-.include wires/fukat_latch_wires.spice
 .include wires/fukat_srlatch_wires.spice
 
 .subckt fukat_core vdda vssa inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 cal dout
@@ -21,8 +19,6 @@ Xlatch vdda vdd_lat vssa en_lat strobe prep pren latp latn fukat_latch
 Xsrlatch vdda vdd_lat vssa en_lat latp latn dout fukat_srlatch
 
 Xwires_bias vdda vdd_ref vssa en_ref nbias fukat_bias_wires
-Xwires_preamp vdda vdd_pre vssa en_pre inp inn prep pren nbias trim0 trim1 trim2 cal fukat_preamp_wires
-Xwires_latch vdda vdd_lat vssa en_lat strobe prep pren latp latn fukat_latch_wires
 Xwires_srlatch vdda vdd_lat vssa en_lat latp latn dout fukat_srlatch_wires
 .ends
 
