@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 specification and the plan alone, and later by a second reading of the plan. Each finding that
-held is listed below with the test or run that covers it. "Met" refers to the schematic runs of
-the first whole circuit that the README names.
+held is listed below with the test or run that covers it. R1 to R12 and S1 to S2 were met or
+missed on the first whole circuit as the README of that time gave; B1 to B4 come from the review of
+that circuit, and V1 to V5 from the review of the revised plan. Their figures are in the README's
+results table.
 
 .. list-table::
    :header-rows: 1
@@ -112,32 +114,76 @@ the first whole circuit that the README names.
      - The search needs +b between inp and inn, which the macro's user cannot apply, so the trim
        row passes only with a bench-made input.
      - medium
-     - The cal pin moves half a unit of bleed from the outn side to the outp side during the
-       search, which lowers the offset by half a step at zero input.
+     - The cal pin lowers the offset by half a step during the search, so the search runs at zero
+       input.
      - span bench (half_step_mv, half_step_ratio); trim bench
-     - yes (ratio 1.02 at tt and ss_cold, 1.03 at ff_hot)
+     - see V2
+   * - B1
+     - The bias is not settled at ready: the first cut drew 0.64 to 0.73 uA against 1.78 uA during
+       the first decisions, with pbias 89 mV above and nbias 97 mV below their settled values.
+     - high
+     - The bleed gates moved to their own line (pbleed) inside the preamp, held by followers and a
+       clamp; pbias carries only the loop; en_pre on edge 3 and ready on edge 8.
+     - macro bench rows bias_lines_at_ready, bias_lines_settled and offset_at_ready at every corner
+     - see the results table
+   * - B2
+     - The pending row trim-corners was listed as a fault of the sign-off tool, but a row with
+       samples runs at its own corners once it names them.
+     - low
+     - The locked trimmed-offset rows name tt, ss_cold and ff_hot; the row and the make target
+       are gone.
+     - trim bench, 20 samples at each corner in the whole run
+     - yes
+   * - B3
+     - Kickback into the TIA is claimed but not measured.
+     - medium
+     - The decide bench reads the differential disturbance at inp and inn behind the 5 kOhm
+       around every strobe edge, with the input's own steps moved to the middle of the low phase.
+     - project row kickback (at most 1 mV) at every corner
+     - see the results table
+   * - B4
+     - An ngspice output file was committed at the root.
+     - low
+     - Removed and ignored.
+     - .gitignore
+     - yes
    * - V1
      - A trim or cal change upsets the bias line for microseconds, and a bench that decides from
        a fresh operating point cannot see it.
      - high
-     - The trim bench runs the search on the running circuit at the strobe rate with a wait of
-       four strobe periods after each change, and prints pbias at each step's counted decisions.
-       The stiffer line for the calibration gates is still open.
-     - trim bench (bit2_pbias_mv, bit1_pbias_mv, bit0_pbias_mv); tests/test_search.py
-     - no (pbias 231 to 236 mV off after code 4 to 2 at tt; pending item search-bias-settling)
+     - The trim bench runs the search on the running circuit at the strobe rate, waiting four
+       strobe periods after each change. The line is driven outside the reference's loop, and a
+       clamp removes the charge that a change pushes onto it.
+     - project rows bias_lines_after_trim and offset_after_change (retrim deck, changes at the
+       worst phase, fourth edge); trim bench
+     - see the results table
    * - V2
      - Half a unit of bleed added on one side for the search changes the gain.
      - medium
-     - cal moves the half unit between the sides, so the total bleed stays the same.
-     - span bench (gain_code4 with cal low, gain_code4_cal_high)
-     - yes (2.479 and 2.480 at tt)
+     - cal steers half of an always-on unit between the sides through matched cascodes, so the
+       total bleed and the gain stay the same.
+     - span bench (gain_code4 with cal low and high, half_step_ratio)
+     - see the results table
+   * - V3
+     - A step that follows the reference's spread leaves no residual margin at ff_hot.
+     - medium
+     - Open. The reference current moves by about 8% between 1.62 and 1.98 V (design notes,
+       Reference), which the step follows; the span bench prints the steps at every corner.
+     - span bench (step_max_mv, step_min_mv); make step-spread
+     - no (pending cat_step_largest)
    * - V4
      - Decision noise is left out of the residual.
      - medium
      - Each bit is the majority of seven decisions, and the trim bench adds seeded input noise of
        0.42 mV rms, one value per decision.
      - trim bench; tests/test_search.py
-     - built; not judged yet, because the bias-line upset decides the search (V1)
+     - see the results table
+   * - V5
+     - The model cannot see the CAT weights.
+     - medium
+     - The model is not built yet; it will build each code from the designed weights.
+     - model row (pending)
+     - not built
 
 The bias line plan (bleed gates on a line of their own, driven outside the reference's loop) was
 reviewed the same way, by hand calculation. The findings that held are below, with how the
@@ -159,19 +205,20 @@ circuit answers them and the runs of the bias line revision that cover them.
      - high
      - No diode on the line. A replica step device sets the level and three nfet followers in
        weak inversion hold the line; a clamp pulls large upward steps down.
-     - retrim bench at every corner (retrim.error_mv three periods after each change)
-     - yes (0.50 mV at ss_cold)
+     - retrim deck at every corner (retrim.error_mv on the fourth edge after each change)
+     - see the results table
    * - P2
      - The line cannot be within 1 mV of its level at the first decision on edge 7.
      - high
-     - ready moves to edge 8 and the first decision to edge 9, 8.3 us after en.
-     - macro bench at every corner (macro.bias_error_mv)
-     - yes (0.053 mV at ss_cold)
+     - en_pre moves to edge 3, ready to edge 8 and the first decision to edge 9, 8.3 us after
+       en in the macro bench.
+     - macro bench at every corner (macro.bias_error_mv, macro.offset_at_ready_mv)
+     - see the results table
    * - P3
      - A clamp set at half a device current trips 40 to 67 mV above the level.
      - medium
-     - The trip is set by a two-device sense stack against five nbias units in series and was
-       measured at 28, 35 and 44 mV (ss_cold, tt, ff_hot).
+     - The trip is set by a two-device sense stack against a reference of three short nbias copies
+       in series (0.15 of a unit), well above the line's level at every corner.
      - retrim bench; operating-point sweep of the trip at each corner (design notes)
      - yes
    * - P4
