@@ -552,7 +552,6 @@ SMALL_NFETS = [
     ("enable_b", "en_pre", "vssa", 0.42, 0.5), ("outp", "enable_b", "vssa", 0.42, 1.0), ("outn", "enable_b", "vssa", 0.42, 1.0),
     ("cal_b", "cal", "vssa", 0.42, 0.5), ("steern", "cal_b", BLEED_GATE, 0.42, 0.5), ("steerp", "cal", BLEED_GATE, 0.42, 0.5),
     ("pbleed", "en_pre", "sinkon1", 1.0, 0.5), ("pbleed", "en_pre", "sinkon2", 1.0, 0.5),
-    ("pbleed", "kick", "kickpull", 1.0, 0.5), ("kickpull", "nbias", "vssa", 2.0, 1.0), ("kick", "sense", "vssa", 0.42, 0.5),
 ]
 LONG_NFETS = [("replica", "nbias", "vssa", 1.0, 16), ("sinkon1", "nbias", "vssa", 1.0, 16)]
 LINE_NFETS = [
@@ -569,10 +568,12 @@ SMALL_PFETS = [
     ("fingerp2", "trim2", BLEED_GATE, 0.42, 0.5), ("fingerp2", "trim2_b", BLEED_SOURCE, 0.42, 0.5),
     ("enable_b", "en_pre", "vdda", 0.42, 0.5),
     ("cal_b", "cal", "vdda", 0.42, 0.5), ("steern", "cal_b", "vdda", 0.42, 0.5), ("steerp", "cal", "vdda", 0.42, 0.5),
-    ("pbleed", "en_pre", "vdda", 0.42, 0.5), ("sense", "en_pre", "vdda", 0.42, 0.5), ("kick", "sense", "vdda", 0.42, 0.5),
+    ("pbleed", "en_pre", "vdda", 0.42, 0.5),
     ("replica", "replica", "vdda", 1.0, 8), ("follow", "replica", "vdda", 1.0, 8),
-    ("clampsense", "pbleed", "vdda", 1.0, 8), ("sense", "pbleed", "clampsense", 1.0, 8),
 ]
+CLAMP_NFETS = [("kick", "sense", "vssa", 0.42, 0.5), ("kickpull", "kick", "pbleed", 1.0, 0.5),
+               ("vssa", "nbias", "kickpull", 2.0, 1.0)]
+CLAMP_PFETS = [("kick", "sense", "vdda", 0.42, 0.5), ("sense", "en_pre", "vdda", 0.42, 0.5)]
 
 
 def small_row(core, band, kind, x, y0, devices):
@@ -589,6 +590,37 @@ def small_row(core, band, kind, x, y0, devices):
         x = row.right + 0.4 + 0.225
     cover(core, kind, start, row.right, y0, top)
     return x
+
+
+def clamp_comparator(core, band, x, y0):
+    """Inverter, switch and pull-down nfets, then the pfets on a well of their own; returns the next x."""
+    x = small_row(core, band, "n", x, y0, CLAMP_NFETS)
+
+    # pfets between two well taps
+    # The sense stack is one diffusion with clampsense left uncontacted, and its sense strip
+    # faces the hold device, so sense spans the inverter and hold only. The stack is 17 um long,
+    # so it needs a tap at either end for LU.3.
+    well_left = x - 0.625 + 0.4
+    first_tap = well_left + 0.25
+    x = first_tap + 0.34 + 0.4 + 0.225
+    start = x - 0.225
+    x = small_row(core, band, "p", x, y0, CLAMP_PFETS)
+    stack = core.transistors("p", x, y0, 1.0, 8, 0.45, ["pbleed"] * 2, contacted={0, 2})
+    cover(core, "p", start, stack.right, y0, stack.top)
+    for index in range(2):
+        head_x, head_y = core.gate_head(stack, index, +1)
+        band.stub(head_x, head_y, "pbleed", contact=True)
+    band.strip(stack, 0, "sense")
+    band.strip(stack, 2, "vdda")
+
+    # taps joined on li to the nearest vdda strip
+    last_tap = stack.right + 0.4
+    for tap_left, strip in ((first_tap, start + 0.225), (last_tap, stack.strips[2])):
+        core.tap("n", tap_left, y0, tap_left + 0.34, stack.top)
+        core.box(LI, tap_left + 0.17, y0 + 0.21 - 0.085, strip, y0 + 0.21 + 0.085)
+    well_right = last_tap + 0.34 + 0.25
+    core.box(NWELL, well_left, y0 - 0.4, well_right, stack.top + 0.4)
+    return well_right + 0.7 + 0.225
 
 
 def cover(core, kind, x1, x2, y1, y2):
@@ -629,9 +661,9 @@ def draw_preamp(layout):
     top = band.place(tail.top + 1.0)
     bands.append(band)
 
-    # CLAMP REFERENCE AND LINE FOLLOWERS
+    # CLAMP AND LINE FOLLOWERS
     # The clamp's three w=0.5 reference devices share one diffusion, with the two nodes inside
-    # left uncontacted.
+    # left uncontacted. Its sense end is on the right, next to the rest of the clamp.
     band = Band(core)
     base = top + 0.6
     tap_strip(core, band, "p", 0.3, 125.0, base, "vssa")
@@ -640,11 +672,13 @@ def draw_preamp(layout):
     for index in range(3):
         core.finger_to(clamp, index, clamp_bar)
     core.poly_bar(clamp.gates[0] - 8, clamp.gates[-1] + 8, clamp_bar, clamp.gates)
-    band.strip(clamp, 0, "sense")
-    band.strip(clamp, 3, "vssa")
+    band.strip(clamp, 0, "vssa")
+    band.strip(clamp, 3, "sense")
     band.stub(clamp.gates[1], clamp_bar, "nbias", contact=True)
-    small_row(core, band, "n", clamp.right + 1.2, base + 1.3, LINE_NFETS)
-    top = band.place(base + 1.3 + 5.0 + 1.0)
+    x = clamp_comparator(core, band, clamp.right + 0.7 + 0.225, base + 1.3)
+    small_row(core, band, "n", x, base + 1.3, LINE_NFETS)
+    # sense on the lowest track, with vssa between it and kick
+    top = band.place(base + 1.3 + 5.0 + 1.0, ("sense", "vssa", "kick"))
     bands.append(band)
 
     # DEGENERATION AND SMALL NFETS
