@@ -150,8 +150,8 @@ limit is the regeneration share of the 20 ns decision budget at ss_cold.
 Preamp
 ------
 
-The cell is 137.4 um wide and 121.9 um tall (16,749 um2). The CAT array takes the left 107 um of
-its levels, with the cal cascodes right of it, and the met3 spines lie over the right 29 um, above
+The cell is 135.8 um wide and 118.4 um tall (16,079 um2). The CAT array takes the left 107 um of
+its levels, with the cal cascodes right of it, and the met3 spines lie over the right 27 um, above
 the cascodes and the wider rows below. From the bottom up it holds:
 
 .. list-table::
@@ -164,32 +164,31 @@ the cascodes and the wider rows below. From the bottom up it holds:
      - a p-tap strip, then the five w=1 l=16 tail units on one diffusion with vssa and tail strips
        alternating and the gates on one nbias bar, and beside them the bias line's reference sink
        and first switched sink
-   * - clamp reference
+   * - clamp
      - the clamp's three w=0.5 l=16 reference devices in series on one diffusion, the two nodes
-       inside uncontacted, then the second switched sink, the level shift and the three line
-       followers
+       inside uncontacted and sense at the right end, then the rest of the clamp (described
+       below), the second switched sink, the level shift and the three line followers
    * - degeneration
      - four straight res_high_po segments of 47.5 um, A B B A from the bottom (A is XRDEGENP),
        each row 2.5 um right of the one below so that every head has a free column for its stub.
        A1 and A2 are joined on met1 at their right heads, and so are B1 and B2
    * - small nfets
      - right of the resistors, the trim, cal and enable inverters, the pass devices, the nfets of
-       the cal gate drivers, the output clamps, the sink switches and the clamp's switch, pull-down
-       and inverter, one island each with its gate contact above
+       the cal gate drivers, the output clamps and the sink switches, one island each with its gate
+       contact above
    * - input pair
      - four islands A B B A (A is XINP, B is XINN), each two w=2 l=2 fingers on a shared drain with
        a dummy at either end tied to the source
    * - n-tap and bleed row
      - the two main bleeds as one w=7.3 l=8 finger each on a shared source, the diode loads as
        AABBBBAA in w=2 fingers with a dummy at each end, and the pfets of the inverters, switches,
-       cal gate drivers and holds, the bias line's replica and mirror and the clamp's two sense
-       devices, one island each
+       cal gate drivers and the line's hold, and the bias line's replica and mirror, one island each
    * - CAT array
      - two columns of ten rows with an n-tap across the middle, and the four cal cascodes at the
        top right, described below
 
-The n-well covers the bleed row and the array and is tied to vdda by both n-tap strips. Every
-port is labelled on its met3 spine.
+The n-well covers the bleed row and the array and is tied to vdda by both n-tap strips. The
+clamp's pfets have a small well of their own. Every port is labelled on its met3 spine.
 
 Wiring
 ~~~~~~
@@ -204,6 +203,48 @@ schematic's estimate.
 In the input pair's band each input track lies between the other input and its own source. The
 source follows the input, so this coupling costs little, and both inputs see the same neighbours.
 With the tracks in netlist order, inp ran beside the vssa track and had 5.5 fF more than inn.
+
+Clamp
+~~~~~
+
+The clamp's comparator node (sense) is charged by 32 nA from the reference, so every femtofarad
+on it delays the pull-down. When the clamp's devices were spread over three levels, sense and kick
+each had a spine and carried 62 and 36 fF of wiring. The reference then needed about 1.7 us to
+trip the comparator, and at tt pbleed was still 21 mV high four strobe periods after a trim change.
+
+The clamp is now drawn as one group in the reference's level, from left to right:
+
+* the reference, with its sense strip at the right end,
+* the inverter's nfet,
+* a separate n-well with an n-tap at each end, holding the inverter's pfet, the hold and the two
+  sense devices. The sense devices share one w=1 diffusion with clampsense uncontacted, and
+  their sense strip faces the hold,
+* the switch and the pull-down, ahead of the line's devices.
+
+sense is not on the band's tracks. It is a met2 wire 1.4 um above the devices, 7 um long, and
+its stubs stay short. On the lowest track of the band with full-height stubs it still carried
+7.2 fF. kick runs on an ordinary track, because the inverter drives it. The sense devices in
+series are 17 um long, and a single tap at one end broke LU.3.
+
+After the change the extracted macro meets both retrim rows at tt and ff_hot, but not at ss_cold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line error (mV)
+     - Output, referred to the input (mV)
+   * - tt
+     - 0.32
+     - 0.23
+   * - ss_cold
+     - 1.10
+     - 0.62
+   * - ff_hot
+     - 0.07
+     - 0.07
+
+The limits are 1 mV and 0.5 mV.
 
 CAT array
 ~~~~~~~~~
@@ -303,8 +344,8 @@ extracts, is:
      - Wiring capacitance (fF)
      - Largest parts (fF)
    * - outp, outn
-     - 89.2, 91.0
-     - to vdda 30.7 and 18.3, outp to outn 13.4, outn to vssa 13.6
+     - 87.2, 88.6
+     - to vdda 30.7 and 18.4, outp to outn 13.0, outn to vssa 13.7
    * - calsplit
      - 24.7
      - to outp 7.3, to outn 6.6, to vdda 4.3
@@ -312,11 +353,17 @@ extracts, is:
      - 24.7, 23.5
      - to their own source 9.9 and 9.4, inp to inn 8.2
    * - pbleed
-     - 137.5
-     - to vdda 35.9, to trim2_b 15.4, to fingern0 13.7
+     - 133.6
+     - to vdda 33.9, to trim2_b 15.1, to fingern0 13.7
    * - nbias
-     - 79.5
-     - to vssa 61.4, to vdda 2.9, to tail 2.8
+     - 70.4
+     - to vssa 58.1, to en_pre 4.6, to tail 2.7
+   * - sense
+     - 2.5
+     - to vssa 1.1, to vdda 0.6, to kick 0.4
+   * - kick
+     - 8.7
+     - to vssa 3.6, to vdda 3.1, to pbleed 0.9
 
 Gain
 ~~~~
@@ -376,3 +423,5 @@ Traps
 * Islands closer than 0.63 um break the 0.38 um implant spacing. One implant is drawn over each row
   of islands.
 * A met3 spine that meets one track only must still be 0.8 um long for the met3 area rule.
+* LU.3 wants every p diffusion within 15 um of an n-tap. A long device in a small well needs a
+  tap at each end.

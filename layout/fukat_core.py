@@ -496,6 +496,7 @@ class Band:
         self.stubs = []
         self.tracks = {}
         self.spans = {}
+        self.lowered = {}
 
     def strip(self, row, index, net):
         self.strips.append((row, index, net))
@@ -504,11 +505,17 @@ class Band:
         """A met1 stub up from x, y; contact puts an mcon on the li pad there first."""
         self.stubs.append((x, y, net, contact))
 
+    def lower(self, net, y):
+        """Draw a net of this band alone at y, below the tracks."""
+        self.lowered[net] = y
+
     def place(self, y0, order=()):
         """Tracks from y0 up, the nets of order first and in that order; returns the top."""
         nets = list(dict.fromkeys(list(order) + [entry[-1] for entry in self.strips]
                                   + [entry[2] for entry in self.stubs]))
+        nets = [net for net in nets if net not in self.lowered]
         self.tracks = {net: y0 + TRACK_PITCH * (index + 0.5) for index, net in enumerate(nets)}
+        self.tracks.update(self.lowered)
         for row, index, net in self.strips:
             y = self.tracks[net]
             x = self.core.strip_to_metal(row, index, y2=y + PAD / 2)
@@ -571,8 +578,8 @@ SMALL_PFETS = [
     ("pbleed", "en_pre", "vdda", 0.42, 0.5),
     ("replica", "replica", "vdda", 1.0, 8), ("follow", "replica", "vdda", 1.0, 8),
 ]
-CLAMP_NFETS = [("kick", "sense", "vssa", 0.42, 0.5), ("kickpull", "kick", "pbleed", 1.0, 0.5),
-               ("vssa", "nbias", "kickpull", 2.0, 1.0)]
+CLAMP_INVERTER = [("kick", "sense", "vssa", 0.42, 0.5)]
+CLAMP_PULLDOWN = [("kickpull", "kick", "pbleed", 1.0, 0.5), ("vssa", "nbias", "kickpull", 2.0, 1.0)]
 CLAMP_PFETS = [("kick", "sense", "vdda", 0.42, 0.5), ("sense", "en_pre", "vdda", 0.42, 0.5)]
 
 
@@ -593,8 +600,11 @@ def small_row(core, band, kind, x, y0, devices):
 
 
 def clamp_comparator(core, band, x, y0):
-    """Inverter, switch and pull-down nfets, then the pfets on a well of their own; returns the next x."""
-    x = small_row(core, band, "n", x, y0, CLAMP_NFETS)
+    """The inverter's nfet, then the pfets on a well of their own; returns the x after the well."""
+    # sense on a short met2 wire just above the devices
+    # The reference charges sense with 32 nA, and a band track with its stubs put 7 fF on it.
+    band.lower("sense", y0 + 1.4)
+    x = small_row(core, band, "n", x, y0, CLAMP_INVERTER)
 
     # pfets between two well taps
     # The sense stack is one diffusion with clampsense left uncontacted, and its sense strip
@@ -676,9 +686,8 @@ def draw_preamp(layout):
     band.strip(clamp, 3, "sense")
     band.stub(clamp.gates[1], clamp_bar, "nbias", contact=True)
     x = clamp_comparator(core, band, clamp.right + 0.7 + 0.225, base + 1.3)
-    small_row(core, band, "n", x, base + 1.3, LINE_NFETS)
-    # sense on the lowest track, with vssa between it and kick
-    top = band.place(base + 1.3 + 5.0 + 1.0, ("sense", "vssa", "kick"))
+    small_row(core, band, "n", x, base + 1.3, CLAMP_PULLDOWN + LINE_NFETS)
+    top = band.place(base + 1.3 + 5.0 + 1.0)
     bands.append(band)
 
     # DEGENERATION AND SMALL NFETS
