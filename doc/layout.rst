@@ -244,7 +244,18 @@ After the change the extracted macro meets both retrim rows at tt and ff_hot, bu
      - 0.07
      - 0.07
 
-The limits are 1 mV and 0.5 mV.
+The limits are 1 mV and 0.5 mV. The schematic gives 0.67 and 0.36 mV at ss_cold. Two things
+remain in the drawing there:
+
+* the comparator trips 0.60 us after a trim change, against 0.44 us in the schematic. With the
+  2.5 fF of sense wiring taken out of the extracted netlist it trips at 0.47 us, and the line
+  error falls to about 0.9 mV.
+* a trim change lifts pbleed 90 mV higher than in the schematic, because about 300 fF of finger
+  wiring is switched from vdda onto the line. With the finger wiring taken out the line error is
+  about 1.0 mV.
+
+With both taken out it is about 0.8 mV. The sense wire is near its floor, so ss_cold is left open
+here, and shorter finger wiring over the CAT array is the next step.
 
 CAT array
 ~~~~~~~~~
