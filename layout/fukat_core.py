@@ -579,7 +579,7 @@ SMALL_PFETS = [
     ("replica", "replica", "vdda", 1.0, 8), ("follow", "replica", "vdda", 1.0, 8),
 ]
 CLAMP_INVERTER = [("kick", "sense", "vssa", 0.42, 0.5)]
-CLAMP_PULLDOWN = [("kickpull", "kick", "pbleed", 1.0, 0.5), ("vssa", "nbias", "kickpull", 2.0, 1.0)]
+CLAMP_PULLDOWN = [("kickpull", "kick", "pbleed", 1.0, 0.5), ("vssa", "nbias", "kickpull", 4.0, 1.0)]
 CLAMP_PFETS = [("kick", "sense", "vdda", 0.42, 0.5), ("sense", "en_pre", "vdda", 0.42, 0.5)]
 
 

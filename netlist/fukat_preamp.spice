@@ -39,7 +39,7 @@ XCLAMP_HOLD sense en_pre vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 
 XCLAMP_INVP kick sense vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum
 XCLAMP_INVN kick sense vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCLAMP_SWITCH pbleed kick kickpull vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch only
-XCLAMP_PULL kickpull nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; short, so several uA with little gate on nbias
+XCLAMP_PULL kickpull nbias vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, so several uA with little gate on nbias; w=4 for ss_cold
 
 * TAIL
 XTAIL1 tail nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; five reference units, 1.0 uA
