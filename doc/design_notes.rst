@@ -217,6 +217,23 @@ Calibration pin and trim search
   and the macro bench does the same at the first decision after ready. The retrim input is zero,
   as in the search; at 10 mV the reading also carried the gain's change during the line's recovery.
 
+* **Clamp too slow in the extracted preamp.** On the drawn preamp the clamp's comparator node
+  (sense) carried 62 fF of wiring against a 32 nA reference, so it tripped about 1.7 us after a
+  trim change and pbleed was still 21 mV off on the fourth edge at tt (0.22 mV on the schematic).
+  The clamp is now drawn as one group with sense on a short wire (2.5 fF), and its pull-down is
+  w=4 instead of w=2, because at ss_cold the redrawn clamp still left 1.10 mV. A fourfold
+  reference was tried first and rejected: its gate on nbias put the reference's start-up back at
+  3.2 us.
+* **First decision of the decide bench wrong on the extracted core.** The bench raised en_pre
+  3.3 us before its first decision, where the sequencer allows 6 us, and the extracted bleed
+  stacks had not formed their channels (199 of 200 at tt). The bench now wakes the core on the
+  sequencer's edges and decides first at 7.5 us.
+* **Step spread up to 1.80 mV at 3 sigma.** `make step-spread` (tt, 100 samples, schematic) gives
+  a mean step of 7.27 mV and 1.80 mV at 3 sigma, against 1.40 mV before the bleed line moved off
+  pbias. The unit current now mirrors a single w=1 l=8 replica (8 um2) instead of the reference's
+  w=4 diode, so the replica's mismatch scales every step; this cause is an estimate, not yet
+  checked by a run with a larger replica.
+
 StrongARM and SR latch
 ----------------------
 

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .offset import MeasurementError
+from .waves import checked
 
 
 def samples(time, value, edges):

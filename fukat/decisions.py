@@ -1,16 +1,12 @@
 import numpy as np
 
 from .offset import MeasurementError
+from .waves import checked
 
 
 def crossings(time, value, level, rising=True):
     """Times at which value crosses level in one direction, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.shape != value.shape or time.size < 2:
-        raise MeasurementError("waveform missing or of unequal length")
-    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
-        raise MeasurementError("waveform garbled")
+    time, value = checked(time, value, "waveform")
     above = value > level
     if rising:
         index = np.nonzero(~above[:-1] & above[1:])[0]
@@ -76,12 +72,7 @@ def kickback(time, disturbance, edges, before=10e-9, after=300e-9):
     disturbance is the differential voltage at the pins less that of the sources behind the
     5 kOhm, so it is zero while no current flows into the gates.
     """
-    time = np.asarray(time, dtype=float)
-    disturbance = np.asarray(disturbance, dtype=float)
-    if time.shape != disturbance.shape or time.size < 2:
-        raise MeasurementError("waveform missing or of unequal length")
-    if not np.all(np.isfinite(disturbance)) or np.any(np.diff(time) < 0):
-        raise MeasurementError("waveform garbled")
+    time, disturbance = checked(time, disturbance, "waveform")
     if not len(edges):
         raise MeasurementError("no edges to measure kickback at")
     peaks = []

@@ -6,6 +6,7 @@ import numpy as np
 from .core import STROBE_AT
 from .ngspice import SimulationError
 from .offset import CODE_BITS, MeasurementError, search_code
+from .waves import checked
 
 START_CODE = 4
 WAIT_PERIODS = 4  # decisions count again from this rising strobe edge after a trim or cal change
@@ -77,12 +78,7 @@ def majority(decisions):
 
 def read_decisions(time, dout, reads, vdd):
     """dout at each read time; a level between 20% and 80% of vdd is no decision."""
-    time = np.asarray(time, dtype=float)
-    dout = np.asarray(dout, dtype=float)
-    if time.shape != dout.shape or time.size < 2:
-        raise MeasurementError("dout missing or of unequal length")
-    if not np.all(np.isfinite(dout)) or np.any(np.diff(time) < 0):
-        raise MeasurementError("dout garbled")
+    time, dout = checked(time, dout, "dout")
     decisions = []
     for read in reads:
         if not time[0] <= read <= time[-1]:

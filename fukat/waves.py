@@ -29,3 +29,14 @@ def vdd():
     if not value:
         raise MeasurementError("SIGNOFF_VDD is not set")
     return float(value)
+
+
+def checked(time, value, name="waveform"):
+    """time and value as float arrays, refused when missing, of unequal length or garbled."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasurementError(f"{name} missing or of unequal length")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{name} garbled")
+    return time, value
