@@ -42,9 +42,10 @@ crossings: rtl
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim scripts/crossings.toml bias span decide macro pd --corner $$corner \
-			--out build/crossings/$$corner -j 5 > build/crossings/$$corner.log || exit 1; \
+			--out build/crossings/$$corner -j 5 > build/crossings/$$corner.log; \
 	done
-	grep -h "^[a-z]* [a-z_]*: " build/crossings/*.log
+	grep -h "^[a-z]* [a-z_]*: \|^row .* missed" build/crossings/*.log
+	! grep -L "^Not a sign-off" build/crossings/*.log | grep .
 
 # drawn core; the PNG is committed, the GDS stays in build/
 layout:

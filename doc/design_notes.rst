@@ -153,11 +153,11 @@ Preamp and CAT
 Calibration pin and trim search
 -------------------------------
 
-* **Half unit from the step devices.** cal switches a stack of twelve w=1 l=8 devices, two step
+* **Half unit from the step devices (first cut, since replaced).** cal switched a stack of twelve w=1 l=8 devices, two step
   stacks in series, off the outn side and an equal stack onto the outp side. It lowers the
   offset at code 4 by 3.75 mV at tt, against half the mean step of 3.66 mV (ratio 1.02; 1.02 at
   ss_cold and 1.03 at ff_hot), and the preamp gain is 2.48 with cal high and with cal low.
-* **Span down lost a quarter step.** With cal low the half unit sits on outn, so every code's
+* **Span down lost a quarter step (first cut).** With cal low the half unit sits on outn, so every code's
   zero-mismatch offset rose by about s/4 (1.8 mV at tt). Code 0 now reaches −21.0 mV at ss_cold
   against −22.6 mV before, still above 20 mV but with less room for the extracted core. The
   search trims this systematic offset like any other.
@@ -264,3 +264,66 @@ Wake sequencer and benches
 * **Last decision judged against the next one.** The decide bench ran past its 200th decision,
   and the check saw the 201st edge's change as a late error. The run now stops before that edge,
   and the check bounds the last bit by one strobe period.
+
+Crossings
+---------
+
+`make crossings` was run once on 2026-12-25 (drawn core extracted, other blocks schematic). It
+runs the bias, span, decide, macro and pd benches at five crossings of the specification's ranges.
+Every crossing decided 200 of 200 alternating inputs, sliced all 32 bits of the wake pattern with
+ready at 7.30 us and the first correct decision by 8.31 us, and held the bias lines within
+0.007 mV of settled at the first decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Start-up
+     - Span down, up
+     - Steps
+     - Gain, code 4
+     - Decision
+     - Power-down
+   * - ss, 1.62 V, 70 C
+     - 3.09 us
+     - 29.0, 28.9 mV
+     - 8.20 to 8.28 mV
+     - 2.46
+     - 4.86 ns
+     - 0.87 nA
+   * - ff, 1.62 V, 70 C
+     - 2.53 us
+     - 29.1, 28.9 mV
+     - 7.89 to 8.52 mV
+     - 2.29
+     - 2.97 ns
+     - 2.16 nA
+   * - ff, 1.98 V, 0 C
+     - 2.28 us
+     - 24.7, 24.5 mV
+     - 6.72 to 7.34 mV
+     - 2.31
+     - 2.48 ns
+     - 0.40 nA
+   * - ss, 1.62 V, 0 C, resistors low
+     - 2.54 us
+     - 22.5, 22.4 mV
+     - 6.41 to 6.48 mV
+     - 2.97
+     - 5.52 ns
+     - 0.26 nA
+   * - ff, 1.98 V, 70 C, resistors high
+     - 2.62 us
+     - 31.1, 30.8 mV
+     - 8.28 to 9.53 mV
+     - 1.96
+     - 2.50 ns
+     - 2.45 nA
+
+* The reference's start-up misses 2 us at every crossing, as it does at ss_cold.
+* The largest step passes 8.5 mV at ff with 1.62 V (8.52 mV) and at ff with resistors high
+  (9.53 mV). The step follows the reference current and the degeneration resistor together,
+  because the bleed current is fixed by the reference.
+* The preamp gain falls to 1.96 at ff with resistors high and rises to 2.97 at ss with resistors
+  low. The degeneration resistor sets the pair's transconductance, while the diode's share of the
+  current does not follow it. Both stay listed (pending item crossings).
