@@ -98,6 +98,9 @@ Runs behind the figures, all on this commit's netlists, 2026-12-25: **A** is the
 | code 3 to 4 step spread, 100 samples | ≤ 0.9 mV at 3 sigma | 1.80 mV | not run | D | no |
 | model against transistors, sequencer bench, reset test, flow | | | | | not built |
 
+Run E's figures, at five crossings of the supply, temperature and resistor ranges, are in the
+design notes under Crossings.
+
 Both drawn cells pass zero DRC errors in KLayout's and Magic's rules and match their schematics
 in LVS (run B). The core layout notes in doc/ give their arrangement and extracted capacitance.
 
