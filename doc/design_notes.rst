@@ -234,6 +234,15 @@ Calibration pin and trim search
   w=4 diode, so the replica's mismatch scales every step; this cause is an estimate, not yet
   checked by a run with a larger replica.
 
+* **Waveforms through wake and a trim change (CI run of 2026-12-25, tt, ss_cold, ff_hot).** The
+  rails rise in order and sit under 3.3 mV while off; nbias is settled about 1 us after en_ref.
+  When en_pre releases pbleed from vdda, the w=4 clamp pull-down drives it 0.26 V (tt), 0.22 V
+  (ss_cold) and 0.33 V (ff_hot) below its level before the followers pull it back, well before
+  ready, so the bleeds briefly carry more current. The analog supply draws 3.0 uA on average
+  through the wake at tt and 2.46 uA settled, with the latch's spikes at each strobe edge. In the
+  retrim deck pbleed jumps by about 0.6 V at each code change, the clamp pulls it back within
+  about 2 us, and the preamp output steps to its new level and settles before the fourth edge.
+
 StrongARM and SR latch
 ----------------------
 
