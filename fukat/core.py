@@ -12,6 +12,17 @@ READ_AT = 250e-9  # 150 ns after the strobe; bisections at ss_cold read the same
 CHECK_V = 0.010
 SOURCE_OHMS = 5e3
 COMMON_MODE = 0.9
+GRID_FROM, GRID_TO, GRID_PITCH = 99e-9, 106e-9, 0.2e-9
+
+
+def grid_source():
+    """A dead source whose PWL corners put a time point every 0.2 ns through the strobe edge.
+    At the default step, a decision close to the trip point moved by up to 0.3 mV from one run to
+    the next (tt at 1.98 V), which showed up as uneven steps between codes."""
+    count = int(round((GRID_TO - GRID_FROM) / GRID_PITCH)) + 1
+    corners = [f"{GRID_FROM + index * GRID_PITCH:.6g} 0" for index in range(count)]
+    lines = [" ".join(corners[index:index + 6]) for index in range(0, count, 6)]
+    return "Vgrid grid 0 pwl(0 0\n" + "\n".join("+ " + line for line in lines) + " )\nRgrid grid 0 1k"
 
 
 def write_deck(path, run, netlist=None, extra="", noise=None):
@@ -47,6 +58,7 @@ Rnegative tia_n inn {SOURCE_OHMS:g}
 Vstrobe strobe_source 0 pulse(0 {{vdd}} {STROBE_AT:g} 1n 1n 499n 1u)
 Rstrobe strobe_source strobe 200
 Cdout dout 0 10f
+{grid_source()}
 Xcore vdda 0 inp inn strobe en_ref en_pre en_lat trim0 trim1 trim2 cal dout fukat_core
 {extra}
 .end

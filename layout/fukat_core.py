@@ -576,7 +576,9 @@ SMALL_PFETS = [
     ("enable_b", "en_pre", "vdda", 0.42, 0.5),
     ("cal_b", "cal", "vdda", 0.42, 0.5), ("steern", "cal_b", "vdda", 0.42, 0.5), ("steerp", "cal", "vdda", 0.42, 0.5),
     ("pbleed", "en_pre", "vdda", 0.42, 0.5),
-    ("replica", "replica", "vdda", 1.0, 8), ("follow", "replica", "vdda", 1.0, 8),
+    ("replica1", "replica", "vdda", 1.0, 8), ("replica", "replica", "replica1", 1.0, 8),
+    ("replica3", "replica", "vdda", 1.0, 8), ("replica", "replica", "replica3", 1.0, 8),
+    ("follow", "replica", "vdda", 1.0, 8),
 ]
 CLAMP_INVERTER = [("kick", "sense", "vssa", 0.42, 0.5)]
 CLAMP_PULLDOWN = [("kickpull", "kick", "pbleed", 1.0, 0.5), ("vssa", "nbias", "kickpull", 4.0, 1.0)]

@@ -2,15 +2,26 @@
 
 * CORE
 * lvt at w/l = 40 keeps the pair in weak inversion, where the kit's body effect comes closest to UT*ln4
-XSMALL n1 n1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XLARGE1 pbias n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XLARGE2 pbias n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XLARGE3 pbias n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XLARGE4 pbias n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* l=0.5 keeps the gate on n1 small, so the loop settles quickly after the start-up kick. The
+* cascodes below hold both devices at the same Vds, which at this length the current needs.
+XSMALL n1 n1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XLARGE1 drain n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XLARGE2 drain n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XLARGE3 drain n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XLARGE4 drain n1 source vssa sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRSOURCE source vssa vssa sky130_fd_pr__res_high_po_0p35 l=180 $ 180 kOhm, 200 nA at tt
+
+* CASCODES
+* Without them the large devices' drain sat on pbias and followed vdda, and their drain-induced
+* barrier lowering moved the current by 9% from 1.62 to 1.98 V. The diode-connected cascode on
+* the small side holds the large devices' drain near n1, so both core devices see the same Vds.
+XCASCODES n1top n1top n1 vssa sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 0.7 of the large side's, same current density
+XCASCODEL pbias n1top drain vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; small gate, so the start-up sees little more load
+
+* MIRROR
 * The mirror into the small device is 0.7 of the diode on purpose. The kit's subthreshold slope
 * exceeds its body effect, which would put the current 25% above UT*ln4/R at a 1:1 mirror.
-XMIRRORP n1 pbias vdd_ref vdda sky130_fd_pr__pfet_01v8 w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XMIRRORP n1top pbias vdd_ref vdda sky130_fd_pr__pfet_01v8 w=2.8 l=8 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XDIODEP pbias pbias vdd_ref vdda sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the pbias unit
 
 * OUTPUT

@@ -10,10 +10,15 @@
 .param main_ad={0.29*main_width} main_pd={2*main_width+0.58}
 
 * BLEED LINE
-* The bleed gates (about 4 pF) hang on pbleed, outside the reference's loop. A replica step
-* device sets the level, and an nfet follower holds the line, so the line's source impedance is
+* The bleed gates (about 4 pF) hang on pbleed, outside the reference's loop. A replica of step
+* devices sets the level, and an nfet follower holds the line, so the line's source impedance is
 * 1/gm of a weak-inversion follower rather than that of a pfet diode.
-XLINE_REPLICA replica replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a step device, so pbleed tracks the stacks
+* The replica is two strings of two step devices, which has one device's I-V at four times its
+* area. Its mismatch scales every step, and four devices halve its threshold sigma.
+XLINE_REPLICA1 replica1 replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; step devices, so pbleed tracks the stacks
+XLINE_REPLICA2 replica replica replica1 vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLINE_REPLICA3 replica3 replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLINE_REPLICA4 replica replica replica3 vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLINE_MIRROR follow replica vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; feeds the level shift with the replica's own current
 XLINE_SHIFT follow follow replica vssa sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; copy of one follower
 XLINE_REFSINK replica nbias vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one reference unit for the replica and the shift
