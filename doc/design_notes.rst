@@ -112,6 +112,27 @@ Reference
   during which the line sat 1.5 to 2 mV high. With the half units gone and en_pre moved to edge 3,
   the lines are within 0.004 mV at the first decision at every corner.
 
+* **Current followed the supply.** The large core devices' drains sat on pbias, which follows
+  vdda, and at l=1 their drain-induced barrier lowering raised the current by 9% from 1.62 to
+  1.98 V at tt (DC sweep of the cell alone). The CAT step follows this current, which put the
+  largest step at 9.14 mV at ff_hot.
+* **Attempt 6: cascoded core (installed).** A diode-connected lvt cascode (w=7 l=1) on the small
+  device and a second one (w=10 l=1) under pbias hold both core devices near the same drain
+  voltage, about 0.3 V. In the DC sweep the current moves by 0.3% from 1.62 to 1.98 V. With the
+  drain-induced lowering gone, the core could go back to w=20 l=0.5, which attempt 5 had rejected
+  for its current at ff_hot. It now sits at 0.995 to 1.006 of UT·ln4/R at tt, ss_cold and ff_hot,
+  and n1 carries a quarter of the old gate. The bias bench gives 1.66, 1.98 and 1.27 us at tt,
+  ss_cold and ff_hot, and 1.48 to 1.93 us on 20 mismatch samples at tt (signoff sim, schematic,
+  2026-12-25). The ss_cold
+  margin is only 23 ns, and on 20 mismatch samples at ss_cold, which no row runs, 16 took longer
+  than 2 us (up to 2.95 us). There the start-up device is released late, because the sense device
+  waits for nbias to reach a threshold that is highest at ss and 0 C.
+* **Tried with attempt 6 and not kept.** Two nbias units with a doubled copy were slower (2.43 us
+  at tt). An lvt sense device released the start-up before the core ran (2.83 us at tt). A core at
+  w=30 l=0.75 took 2.02 us at ss_cold, although its step spread was lower (0.85 against 0.93 mV
+  at 3 sigma in a DC estimate over 100 samples: the preamp's trip point at codes 3 and 4 from
+  operating points, a scratch script that is not kept).
+
 Preamp and CAT
 --------------
 
@@ -149,6 +170,31 @@ Preamp and CAT
   each way from three bits needs at least 5.7 mV at ss_cold, where the step is smallest. The
   stretch figure stays open (pending item trimmed-stretch); it needs a fourth trim bit or a
   step that does not track the reference current over temperature.
+* **Stretch figure after the step window was closed.** The whole signoff run of 2026-12-25 with
+  the cascoded reference gives −3.87 to 3.79 mV, with 13 of 60 samples outside 3 mV (7 of them at
+  ff_hot). Three recorded states of the design have missed it: the first cut with the bench-made
+  dither (4 of 20 outside at tt), the voted search with cal (12 of 60) and the step window closed
+  (13 of 60). With three bits, an ss_cold span of 20 mV needs a step of at least 5.7 mV there,
+  and the step's temperature ratio of 1.25 takes it to at least 7.1 mV at ff_hot, where rounding
+  alone leaves up to 3.6 mV. The figure stays open; a fourth bit would close it.
+
+* **Uneven steps from the decision's time step.** On the extracted core the span bench gave local
+  steps of 8.28 to 9.14 mV at ff_hot, while the preamp's DC trip point moved by 8.47 to 8.51 mV
+  per code at ff, 1.8 V and 70 C. At ngspice's default step around the strobe edge (0.5 ns in this
+  deck), a decision close to the trip point moved by up to 0.3 mV from one bisection to the next.
+  The decision deck now holds a dead source whose PWL corners put a time point every 0.2 ns from
+  1 ns before to 6 ns after the strobe edge. At tt and 1.98 V the steps became 7.66 to 7.73 mV
+  against 7.66 to 7.69 mV in DC, the same offsets that a 0.1 ns step over the whole transient gave
+  at 4.5 times the run time. The trim bench and `make step-spread` bisect through the same deck.
+* **Step window (V3).** With the cascoded reference the step follows temperature only. The span
+  bench gives 6.56 to 6.64 mV at ss_cold, 7.27 mV at tt and 8.20 to 8.28 mV at ff_hot (signoff
+  sim, extracted core, 2026-12-25), a ratio of 1.25 between ff_hot and ss_cold, where the
+  temperature alone gives 1.26.
+* **Step spread over budget (1.80 mV).** Most of it was the bisection's time-step noise above,
+  and part was the replica. With the fine time step and the cascoded reference, `make step-spread`
+  gave 0.94 mV at 3 sigma. The replica on the bleed line is now two strings of two step devices,
+  the same I-V as one at four times the area, and the run gives 0.88 mV (mean 7.16 mV, tt, 100
+  samples, schematic, 2026-12-25) against 0.9 mV.
 
 Calibration pin and trim search
 -------------------------------
@@ -231,8 +277,8 @@ Calibration pin and trim search
 * **Step spread up to 1.80 mV at 3 sigma.** `make step-spread` (tt, 100 samples, schematic) gives
   a mean step of 7.27 mV and 1.80 mV at 3 sigma, against 1.40 mV before the bleed line moved off
   pbias. The unit current now mirrors a single w=1 l=8 replica (8 um2) instead of the reference's
-  w=4 diode, so the replica's mismatch scales every step; this cause is an estimate, not yet
-  checked by a run with a larger replica.
+  w=4 diode, so the replica's mismatch scales every step. The later runs with a finer time step
+  and a larger replica are under Preamp and CAT (Step spread over budget).
 
 * **Waveforms through wake and a trim change (CI run of 2026-12-25, tt, ss_cold, ff_hot).** The
   rails rise in order and sit under 3.3 mV while off; nbias is settled about 1 us after en_ref.
@@ -242,6 +288,13 @@ Calibration pin and trim search
   through the wake at tt and 2.46 uA settled, with the latch's spikes at each strobe edge. In the
   retrim deck pbleed jumps by about 0.6 V at each code change, the clamp pulls it back within
   about 2 us, and the preamp output steps to its new level and settles before the fourth edge.
+* **Waveforms with the cascoded reference (whole signoff run of 2026-12-25, macro bench).** One
+  microsecond after en_ref, nbias is 8 to 23 mV below its level (ff_hot to ss_cold). When en_pre
+  releases pbleed, the clamp's pull-down switches on with its gate on nbias and lifts nbias by 16
+  to 20 mV; it is back within 0.6 mV two microseconds later and within 0.004 mV at the first
+  decision. pbleed dips 0.23 to 0.32 V below its level, as before. The analog supply draws
+  2.29 uA on average from en to ready at tt and 2.31 uA settled (1.93 uA at ss_cold, 3.00 uA at
+  ff_hot). The rails sit under 3.3 mV while off.
 
 StrongARM and SR latch
 ----------------------
@@ -277,62 +330,76 @@ Wake sequencer and benches
 Crossings
 ---------
 
-`make crossings` was run once on 2026-12-25 (drawn core extracted, other blocks schematic). It
-runs the bias, span, decide, macro and pd benches at five crossings of the specification's ranges.
-Every crossing decided 200 of 200 alternating inputs, sliced all 32 bits of the wake pattern with
-ready at 7.30 us and the first correct decision by 8.31 us, and held the bias lines within
-0.007 mV of settled at the first decision.
+`make crossings` runs the bias, span, decide, macro and pd benches at five crossings of the
+specification's ranges (drawn core extracted, other blocks schematic). The figures below are from
+its second run on 2026-12-25, after the reference was cascoded. Every crossing decided 200 of 200
+alternating inputs, sliced all 32 bits of the wake pattern with ready at 7.30 us and the first
+correct decision by 8.31 us, and held the bias lines within 0.004 mV of settled at the first
+decision.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Start-up
+     - Start-up, 20 samples
      - Span down, up
      - Steps
      - Gain, code 4
      - Decision
      - Power-down
    * - ss, 1.62 V, 70 C
-     - 3.09 us
-     - 29.0, 28.9 mV
-     - 8.20 to 8.28 mV
-     - 2.46
-     - 4.86 ns
-     - 0.87 nA
+     - 3.05 us
+     - 2.83 to 3.18 us
+     - 28.8, 28.6 mV
+     - 8.13 to 8.28 mV
+     - 2.50
+     - 4.90 ns
+     - 0.33 nA
    * - ff, 1.62 V, 70 C
-     - 2.53 us
-     - 29.1, 28.9 mV
-     - 7.89 to 8.52 mV
-     - 2.29
-     - 2.97 ns
-     - 2.16 nA
+     - 2.46 us
+     - 2.28 to 2.55 us
+     - 28.6, 28.4 mV
+     - 8.13 to 8.20 mV
+     - 2.34
+     - 2.99 ns
+     - 0.54 nA
    * - ff, 1.98 V, 0 C
-     - 2.28 us
-     - 24.7, 24.5 mV
-     - 6.72 to 7.34 mV
-     - 2.31
-     - 2.48 ns
-     - 0.40 nA
+     - 1.91 us
+     - 1.66 to 2.33 us
+     - 23.6, 23.4 mV
+     - 6.64 to 6.72 mV
+     - 2.33
+     - 2.52 ns
+     - 0.35 nA
    * - ss, 1.62 V, 0 C, resistors low
-     - 2.54 us
-     - 22.5, 22.4 mV
-     - 6.41 to 6.48 mV
-     - 2.97
-     - 5.52 ns
-     - 0.26 nA
+     - 1.80 us
+     - 1.68 to 2.43 us
+     - 22.9, 22.8 mV
+     - 6.48 to 6.56 mV
+     - 3.16
+     - 5.58 ns
+     - 0.25 nA
    * - ff, 1.98 V, 70 C, resistors high
-     - 2.62 us
-     - 31.1, 30.8 mV
-     - 8.28 to 9.53 mV
-     - 1.96
-     - 2.50 ns
-     - 2.45 nA
+     - 1.95 us
+     - 1.37 to 2.49 us
+     - 29.6, 29.4 mV
+     - 8.44 mV
+     - 1.98
+     - 2.52 ns
+     - 0.70 nA
 
-* The reference's start-up misses 2 us at every crossing, as it does at ss_cold.
-* The largest step passes 8.5 mV at ff with 1.62 V (8.52 mV) and at ff with resistors high
-  (9.53 mV). The step follows the reference current and the degeneration resistor together,
-  because the bleed current is fixed by the reference.
-* The preamp gain falls to 1.96 at ff with resistors high and rises to 2.97 at ss with resistors
-  low. The degeneration resistor sets the pair's transconductance, while the diode's share of the
-  current does not follow it. Both stay listed (pending item crossings).
+* Every step now lies within 5.5 to 8.5 mV. In the first run, before the cascodes, the largest
+  step reached 8.52 mV at ff with 1.62 V and 9.53 mV at ff with resistors high.
+* The reference's start-up misses 2 us at 1.62 V and 70 C (3.05 us at ss, 2.46 us at ff), where
+  nbias settles slowest: the nbias diode's transconductance is lowest there, and nbias carries
+  about 170 um2 of gate. At every crossing some of the 20 mismatch samples take longer than 2 us.
+  The first run missed 2 us at all five crossings (2.28 to 3.09 us). A doubled nbias diode with a
+  doubled copy brought ss, 1.62 V, 70 C to 2.65 us but put tt at 2.34 us, because the start-up
+  pushes the core's current above its final value and the faster nbias then follows the overshoot
+  (scratch run of the bias deck, not kept).
+* The preamp gain falls to 1.98 at ff with resistors high and rises to 3.16 at ss with resistors
+  low, outside the planned 2 to 3. The degeneration resistor sets the pair's transconductance,
+  while the diode's share of the current does not follow it. Decisions stay correct and within
+  5.6 ns at both.
+* These misses stay listed (pending item crossings).

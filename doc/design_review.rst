@@ -41,7 +41,7 @@ results table.
      - start_us is printed only when the settled current lies within 20% of UT·ln4/R at that
        corner, with current_na beside it.
      - bias bench; fault startup_gate
-     - check yes, row missed (8.4 us at tt), fault not built
+     - yes (row met at every corner, fault caught)
    * - R4
      - dout is low until the latch is enabled, so a pattern opening with a 0 passes with no
        decision made.
@@ -61,7 +61,7 @@ results table.
      - medium
      - Steps are long-channel stacks, 3 sigma of that step at most 0.9 mV.
      - make step-spread (100 samples); span bench's local steps
-     - no, 1.40 mV at 3 sigma over the whole chain at tt (0.49 mV for the preamp alone)
+     - yes, 0.88 mV at 3 sigma over the whole chain at tt (0.49 mV for the preamp alone)
    * - R7
      - With the bulks on vssa the reference gives about 150 nA, not 200 nA.
      - medium
@@ -167,10 +167,11 @@ results table.
    * - V3
      - A step that follows the reference's spread leaves no residual margin at ff_hot.
      - medium
-     - Open. The reference current moves by about 8% between 1.62 and 1.98 V (design notes,
-       Reference), which the step follows; the span bench prints the steps at every corner.
-     - span bench (step_max_mv, step_min_mv); make step-spread
-     - no (pending cat_step_largest)
+     - Cascodes in the reference hold both core devices at the same drain voltage, so its
+       current no longer follows the supply (design notes, Reference, attempt 6). The step then
+       moves by 1.25 from ss_cold to ff_hot, the temperature's share.
+     - span bench (step_max_mv, step_min_mv); make step-spread; make crossings
+     - yes
    * - V4
      - Decision noise is left out of the residual.
      - medium
@@ -227,7 +228,7 @@ circuit answers them and the runs of the bias line revision that cover them.
      - A pfet on en_pre holds the comparator node at vdda, the pull-down is an nbias copy, and
        the line's sinks are switched off while en_pre is low.
      - pd bench at ff_hot
-     - yes (2.3 nA)
+     - yes (0.70 nA)
    * - P5
      - Bleed sources on vdda with their pull-offs on vdd_pre turn every deselected stack fully on.
      - medium

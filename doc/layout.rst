@@ -150,7 +150,7 @@ limit is the regeneration share of the 20 ns decision budget at ss_cold.
 Preamp
 ------
 
-The cell is 135.8 um wide and 118.4 um tall (16,079 um2). The CAT array takes the left 107 um of
+The cell is 135.8 um wide and 119.8 um tall (16,269 um2). The CAT array takes the left 107 um of
 its levels, with the cal cascodes right of it, and the met3 spines lie over the right 27 um, above
 the cascodes and the wider rows below. From the bottom up it holds:
 
@@ -182,7 +182,8 @@ the cascodes and the wider rows below. From the bottom up it holds:
    * - n-tap and bleed row
      - the two main bleeds as one w=7.3 l=8 finger each on a shared source, the diode loads as
        AABBBBAA in w=2 fingers with a dummy at each end, and the pfets of the inverters, switches,
-       cal gate drivers and the line's hold, and the bias line's replica and mirror, one island each
+       cal gate drivers and the line's hold, and the bias line's four replica devices and its mirror,
+       one island each
    * - CAT array
      - two columns of ten rows with an n-tap across the middle, and the four cal cascodes at the
        top right, described below

@@ -66,7 +66,7 @@ def main():
         for _, group, _, width in netlist.transistors(texts[block]):
             widths.setdefault(group, []).append(width)
         for group, sizes in widths.items():
-            # A 5% narrower minimum switch has no model; such devices carry no signal.
+            # A 5% narrower minimum-width device has no model, so its whole group is left out.
             target = skipped if min(sizes) * (1 - cdi.PERTURBATION) < MINIMUM_WIDTH_UM else groups
             target.append((block, group))
 
@@ -118,7 +118,7 @@ def main():
     for (block, group), row, weight, product in zip(groups, table, weights, weighted):
         lines.append(",".join([group, block] + [f"{value:.4f}" for value in (*row, *weight, *product)]))
     for block, group in skipped:
-        lines.append(",".join([group, block] + ["not perturbed: minimum-width switch"] + [""] * 8))
+        lines.append(",".join([group, block] + ["not perturbed: the group holds a minimum-width device"] + [""] * 8))
     (OUTPUT / "sensitivity.csv").write_text("\n".join(lines) + "\n")
 
     summary = f"""# {stamp}

@@ -8,7 +8,8 @@ and a configurable analogue transistor (CAT) in the preamplifier trims the input
 critical device identification, so each code step is a current and the offset moves linearly
 with the code. The bleed gates hang on their own line inside the preamp, held by followers from
 nbias and a clamp, so that the reference's loop never carries them and a trim change settles
-within four strobe periods.
+within four strobe periods. The reference's core is cascoded, so its current, and with it the
+CAT step, follows temperature but not the supply.
 
 ```
             vdda ──┬───────────────┬───────────────┬───────────────┐
@@ -63,39 +64,39 @@ buffers are schematics without wire estimates on the drawn nets.
 
 Runs behind the figures, all on this commit's netlists, 2026-12-25: **A** is the whole
 `signoff run signoff/fukat.toml` (tt, ss_cold, ff_hot, drawn core extracted), **B** is
-`signoff run` on `signoff/fukat_preamp.toml` and `signoff/fukat_latch.toml`, **C** is `make cdi`,
+`signoff run` on `signoff/fukat_preamp.toml` and `signoff/fukat_latch.toml`, **C** is `make cdi`'s script with three jobs,
 **D** is `make step-spread` and **E** is `make crossings`. C and D run on the schematic.
 
 | figure | limit | tt | worst of ss_cold, ff_hot | run | met |
 |---|---|---|---|---|---|
-| offset after the best code, 20 mismatch samples at each corner | ±5 mV | −3.32 to 2.85 mV | −3.79 to 3.24 mV (ff_hot) | A | yes |
-| offset after the best code, stretch | ±3 mV | 4 of 20 outside | 7 of 20 outside (ff_hot) | A | no |
-| untrimmed offset sigma at code 4, 20 samples | printed | 2.58 mV | 2.60 mV (ss_cold) | A | printed |
-| CAT span, codes 0 and 7 (zero mismatch) | ≥ 20 mV each way | 26.1, 25.9 mV | 23.0, 22.9 mV (ss_cold) | A | yes |
-| offset step between codes | 5.5 to 8.5 mV | 7.27 to 7.58 mV | 6.48 mV (ss_cold) to 9.14 mV (ff_hot) | A | no (ff_hot) |
-| half step from cal at code 4, against half the mean step | printed | 3.52 mV, 0.95 | 3.13 mV, 0.95 (ss_cold); 4.69 mV, 1.08 (ff_hot) | A | printed |
-| preamp gain at codes 0, 4, 7, cal low | 2 to 3, constant | 2.34, 2.35, 2.34 | 2.28, 2.30, 2.28 (ss_cold) | A | yes |
-| decision time, 10 mV through 5 kOhm, worse polarity | ≤ 20 ns | 3.57 ns | 5.65 ns (ss_cold) | A | yes |
+| offset after the best code, 20 mismatch samples at each corner | ±5 mV | −3.32 to 3.32 mV | −3.87 to 3.79 mV (ff_hot) | A | yes |
+| offset after the best code, stretch | ±3 mV | 3 of 20 outside | 7 of 20 outside (ff_hot) | A | no |
+| untrimmed offset sigma at code 4, 20 samples | printed | 2.77 mV | 2.77 mV (ss_cold) | A | printed |
+| CAT span, codes 0 and 7 (zero mismatch) | ≥ 20 mV each way | 25.5, 25.4 mV | 23.2, 23.1 mV (ss_cold) | A | yes |
+| offset step between codes | 5.5 to 8.5 mV | 7.27 mV | 6.56 mV (ss_cold) to 8.28 mV (ff_hot) | A | yes |
+| half step from cal at code 4, against half the mean step | printed | 3.52 mV, 0.97 | 3.20 mV, 0.97 (ss_cold); 3.98 mV, 0.97 (ff_hot) | A | printed |
+| preamp gain at codes 0, 4, 7, cal low | 2 to 3, constant | 2.37, 2.38, 2.37 | 2.35, 2.36, 2.35 (ss_cold) | A | yes |
+| decision time, 10 mV through 5 kOhm, worse polarity | ≤ 20 ns | 3.60 ns | 5.68 ns (ss_cold) | A | yes |
 | correct decisions of 200 alternating | 200 | 200 | 200 | A | yes |
 | kickback at inp and inn behind 5 kOhm | ≤ 1 mV | 0.15 mV | 0.19 mV (ff_hot) | A | yes |
 | wake pattern bits correct, whole macro | 32 | 32 | 32 | A | yes |
 | en to ready | ≤ 10 us | 7.30 us | 7.30 us | A | yes |
 | en to first correct decision | ≤ 10 us | 8.30 us | 8.31 us (ss_cold) | A | yes |
-| bias lines off settled at the first decision after ready | ≤ 1 mV | 0.001 mV | 0.010 mV (ss_cold) | A | yes |
-| preamp output off settled at the first decision, input-referred | ≤ 0.5 mV | 0.016 mV | 0.019 mV (ss_cold) | A | yes |
-| bias lines off settled on the fourth edge after a trim or cal change | ≤ 1 mV | 0.06 mV | 0.21 mV (ss_cold) | A | yes |
-| preamp output off settled on the fourth edge after a change, input-referred | ≤ 0.5 mV | 0.04 mV | 0.13 mV (ss_cold) | A | yes |
-| active power, analog supply, 1 MHz | ≤ 5 uW | 4.44 uW | tt only | A | yes |
-| power-down current | ≤ 100 nA | | 2.5 nA (ff_hot) | A | yes |
-| reference start-up to 2% | ≤ 2 us | 1.77 us | 2.39 us (ss_cold) | A | no (ss_cold) |
-| reference start-up to 2%, 20 mismatch samples | ≤ 2 us | 1.70 to 2.87 us | tt only | A | no |
-| reference loop gain | ≤ 0.8 | 0.41 | 0.43 (ss_cold) | A | yes |
+| bias lines off settled at the first decision after ready | ≤ 1 mV | 0.001 mV | 0.004 mV (ss_cold) | A | yes |
+| preamp output off settled at the first decision, input-referred | ≤ 0.5 mV | 0.016 mV | 0.029 mV (ss_cold) | A | yes |
+| bias lines off settled on the fourth edge after a trim or cal change | ≤ 1 mV | 0.04 mV | 0.09 mV (ss_cold) | A | yes |
+| preamp output off settled on the fourth edge after a change, input-referred | ≤ 0.5 mV | 0.03 mV | 0.05 mV (ss_cold) | A | yes |
+| active power, analog supply, 1 MHz | ≤ 5 uW | 4.20 uW | tt only | A | yes |
+| power-down current | ≤ 100 nA | | 0.70 nA (ff_hot) | A | yes |
+| reference start-up to 2% | ≤ 2 us | 1.66 us | 1.94 us (ss_cold) | A | yes |
+| reference start-up to 2%, 20 mismatch samples | ≤ 2 us | 1.46 to 1.93 us | tt only | A | yes |
+| reference loop gain | ≤ 0.8 | 0.45 | 0.45 (ss_cold) | A | yes |
 | virtual rails while off | ≤ 0.1 V | 3.0 mV | 3.3 mV (ff_hot) | A | yes |
-| decisions at ±10 mV on every trim sample | 3 of 3, ≤ 20 ns | 3, 3.68 ns | 3 of 3 at every corner | A | yes |
-| input-referred noise, estimate (preamp .noise, latch noise over its integration time referred through the preamp gain) | ≤ 1 mV rms (stretch) | 0.25 mV | 0.26 mV (ff_hot) | A | yes |
-| preamp alone: gain at code 4, extracted | 2 to 3 | 2.37 | 2.25 (ss_cold), 2.70 (ff_hot) | B | yes |
+| decisions at ±10 mV on every trim sample | 3 of 3, ≤ 20 ns | 3, 3.67 ns | 3 of 3, 5.81 ns (ss_cold), printed; the row judges tt | A | yes |
+| input-referred noise, estimate (preamp .noise, latch noise over its integration time referred through the preamp gain) | ≤ 1 mV rms (stretch) | 0.25 mV | 0.25 mV (ff_hot) | A | yes |
+| preamp alone: gain at code 4, extracted | 2 to 3 | 2.40 | 2.31 (ss_cold), 2.65 (ff_hot) | B | yes |
 | latch alone: decision from 10 mV, extracted | ≤ 12 ns | 3.54 ns | 8.36 ns (ss_cold) | B | yes |
-| code 3 to 4 step spread, 100 samples | ≤ 0.9 mV at 3 sigma | 1.80 mV | not run | D | no |
+| code 3 to 4 step spread, 100 samples | ≤ 0.9 mV at 3 sigma | 0.88 mV | not run | D | yes |
 | model against transistors, sequencer bench, reset test, flow | | | | | not built |
 
 Run E's figures, at five crossings of the supply, temperature and resistor ranges, are in the
@@ -104,10 +105,12 @@ design notes under Crossings.
 Both drawn cells pass zero DRC errors in KLayout's and Magic's rules and match their schematics
 in LVS (run B). The core layout notes in doc/ give their arrangement and extracted capacitance.
 
-Critical device identification (run C, tt) still picks a bleed CAT (the outp-side one, weighted
-offset sensitivity 0.63, the same as the outn side) against 0.49 for the strongest input-pair
-device and 0.11 for the strongest latch device, with delay and current weights under 0.01. The
-table is in `cdi/sensitivity.csv`.
+Critical device identification (run C, tt) still picks a bleed CAT (the outn-side one, weighted
+offset sensitivity 0.54, the same as the outp side) against 0.43 for the strongest input-pair
+device and 0.15 for the strongest latch device, with delay and current weights under 0.02. Groups
+that hold a minimum-width device, such as the bias line's replica and followers, are not
+perturbed, because a 5% narrower minimum device has no model. The table is in
+`cdi/sensitivity.csv`.
 
 Rows still open, with the figure reached, are listed in `signoff/pending`, which CI prints.
 
