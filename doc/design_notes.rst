@@ -121,17 +121,17 @@ Reference
   voltage, about 0.3 V. In the DC sweep the current moves by 0.3% from 1.62 to 1.98 V. With the
   drain-induced lowering gone, the core could go back to w=20 l=0.5, which attempt 5 had rejected
   for its current at ff_hot. It now sits at 0.995 to 1.006 of UT·ln4/R at tt, ss_cold and ff_hot,
-  and n1 carries a quarter of the old gate. The bias bench gives 1.66, 1.98 and 1.27 us at tt,
-  ss_cold and ff_hot, and 1.48 to 1.93 us on 20 mismatch samples at tt (signoff sim, schematic,
-  2026-12-25). The ss_cold
-  margin is only 23 ns, and on 20 mismatch samples at ss_cold, which no row runs, 16 took longer
-  than 2 us (up to 2.95 us). There the start-up device is released late, because the sense device
-  waits for nbias to reach a threshold that is highest at ss and 0 C.
-* **Tried with attempt 6 and not kept.** Two nbias units with a doubled copy were slower (2.43 us
-  at tt). An lvt sense device released the start-up before the core ran (2.83 us at tt). A core at
-  w=30 l=0.75 took 2.02 us at ss_cold, although its step spread was lower (0.85 against 0.93 mV
-  at 3 sigma in a DC estimate over 100 samples: the preamp's trip point at codes 3 and 4 from
-  operating points, a scratch script that is not kept).
+  and n1 carries a quarter of the old gate. The whole signoff run of 2026-12-25 gives 1.66, 1.94
+  and 1.27 us at tt, ss_cold and ff_hot, and 1.46 to 1.93 us on 20 mismatch samples at tt. The
+  ss_cold margin is only 60 ns. A bias bench run at ss_cold with 20 mismatch samples, which no row
+  asks for, had 16 above 2 us (up to 2.95 us, signoff sim, schematic, same day, with the bleed
+  line's earlier one-device replica). There the start-up device is released late, because the
+  sense device waits for nbias to reach a threshold that is highest at ss and 0 C.
+* **Tried with attempt 6 and not kept.** Two nbias units with a doubled copy, with the core still
+  at l=1, were slower (2.43 us at tt). An lvt sense device released the start-up before the core
+  ran (2.83 us at tt). A core at w=30 l=0.75 took 2.02 us at ss_cold, although its step spread was
+  lower (0.85 against 0.93 mV at 3 sigma in a DC estimate over 100 samples: the preamp's trip
+  point at codes 3 and 4 from operating points, a scratch script that is not kept).
 
 Preamp and CAT
 --------------
