@@ -295,6 +295,14 @@ Calibration pin and trim search
   decision. pbleed dips 0.23 to 0.32 V below its level, as before. The analog supply draws
   2.29 uA on average from en to ready at tt and 2.31 uA settled (1.93 uA at ss_cold, 3.00 uA at
   ff_hot). The rails sit under 3.3 mV while off.
+* **Waveforms through a trim change with the cascoded reference (retrim deck of the final CI run,
+  rerun with the analog supply current saved, 2026-12-25).** Code 4 to 3 and back lifts pbleed by
+  0.65 to 0.75 V, and the clamp then drives it 0.21 to 0.29 V below its level before the followers
+  bring it back within 0.1 mV by the second edge. The bleeds carry more current meanwhile, so the
+  preamp output overshoots on the second edge (30 mV at tt, 48 mV at ss_cold, against a settled
+  8.5 and 7.6 mV) and is within 0.1 mV of settled by the third. nbias dips 0.2 to 0.3 mV on the
+  first edge. The analog supply draws about 0.9 uA more for 2 us after a code change (1.1 uA at
+  ff_hot) and nothing more after a cal change, where pbleed moves by only 62 to 78 mV.
 
 StrongARM and SR latch
 ----------------------
@@ -326,6 +334,14 @@ Wake sequencer and benches
 * **Last decision judged against the next one.** The decide bench ran past its 200th decision,
   and the check saw the 201st edge's change as a late error. The run now stops before that edge,
   and the check bounds the last bit by one strobe period.
+* **Offset figure refused as a unit slip.** At ff_hot the macro bench printed
+  offset_at_ready_mv = 0.011, and signoff took so small a figure against a 0.5 mV limit for a value
+  in volts and left the row unmeasured. The figure is in mV, so the macro bench now declares it as
+  printed, and the retrim deck does the same for its offset.
+* **make crossings stopped before its summary.** signoff sim returns nonzero when a row is missed,
+  and the shell loop took the last crossing's status as its own, so a miss at the last crossing
+  stopped make before the summary lines. The loop now goes on regardless, and the last line still
+  fails any crossing whose run did not finish.
 
 Crossings
 ---------

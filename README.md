@@ -97,7 +97,7 @@ Runs behind the figures, all on this commit's netlists, 2026-12-25: **A** is the
 | preamp alone: gain at code 4, extracted | 2 to 3 | 2.40 | 2.31 (ss_cold), 2.65 (ff_hot) | B | yes |
 | latch alone: decision from 10 mV, extracted | ≤ 12 ns | 3.54 ns | 8.36 ns (ss_cold) | B | yes |
 | code 3 to 4 step spread, 100 samples | ≤ 0.9 mV at 3 sigma | 0.88 mV | not run | D | yes |
-| model against transistors, sequencer bench, reset test, flow | | | | | not built |
+| model against transistors, sequencer bench, reset test, flow | | | | none, not built | no |
 
 Run E's figures, at five crossings of the supply, temperature and resistor ranges, are in the
 design notes under Crossings.
