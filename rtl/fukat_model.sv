@@ -14,8 +14,9 @@ module fukat_model #(
     parameter real SWING_V = 0.9,           // latch difference at which regeneration ends
     // SUPPLY CURRENT
     parameter real LEAK_A = 0.5e-9,         // every domain off
-    parameter real REF_A = 0.4e-6,
-    parameter real PRE_A = 1.5e-6,
+    parameter real REF_A = 0.56e-6,
+    parameter real LINE_A = 0.23e-6,        // the preamp's bleed line, which runs from nbias
+    parameter real PRE_A = 1.38e-6,
     parameter real LATCH_IDLE_A = 0.0,      // en_lat high, strobe low
     parameter real LATCH_CHARGE_C = 0.1e-12,  // per strobe period
     // SETTLING
@@ -167,7 +168,7 @@ module fukat_model #(
     always @* begin
         ivdda = LEAK_A;
         if (en_ref === 1'b1)
-            ivdda += REF_A;
+            ivdda += REF_A + LINE_A;
         if (en_pre === 1'b1)
             ivdda += PRE_A;
         if (en_lat === 1'b1)
