@@ -5,7 +5,7 @@ CONFIG := signoff/fukat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl test check wake signoff cdi step-spread crossings layout clean
+.PHONY: all rtl test check wake logic reset signoff cdi step-spread crossings layout clean
 
 all: rtl
 
@@ -25,6 +25,13 @@ check: test layout
 # whole macro waking and slicing the wake pattern
 wake: rtl
 	$(SIGNOFF) sim $(CONFIG) macro --corner $(CORNER)
+
+# wake sequencer and its reset in Icarus, around the model
+logic:
+	sh scripts/icarus.sh tb/fukat_wake_tb.sv failures
+
+reset:
+	sh scripts/icarus.sh tb/fukat_reset_tb.sv unknown_outputs
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
