@@ -5,7 +5,7 @@ CONFIG := signoff/fukat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl test check wake signoff cdi step-spread crossings layout clean
+.PHONY: all rtl test check wake signoff cdi step-spread crossings layout flow clean
 
 all: rtl
 
@@ -48,6 +48,10 @@ crossings: rtl
 	done
 	grep -h "^[a-z]* [a-z_]*: \|^row .* missed" build/crossings/*.log
 	! grep -L "^Not a sign-off" build/crossings/*.log | grep .
+
+# sequencer through the kit's stock OpenROAD flow, timed at the slow and fast Liberty corners
+flow:
+	$(PYTHON) scripts/flow.py
 
 # drawn core; the PNG is committed, the GDS stays in build/
 layout:

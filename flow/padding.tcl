@@ -1,0 +1,2 @@
+# Keep the tie cell one site from its neighbours, because its poly cut breaks npc.2 beside some cells.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

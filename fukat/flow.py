@@ -1,0 +1,141 @@
+import math
+import re
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+
+ROUTE_VIOLATION = re.compile(r"^\s*violation type:", re.MULTILINE)
+ANTENNA_NETS = re.compile(r"\[INFO ANT-0002\] Found (\d+) net violations\.")
+CONSTRAINT_GAP = re.compile(r"^Warning: There (?:is|are) (\d+) (.+)\.$")
+WORST_SLACK = re.compile(r"^worst slack (max|min) (\S+)$")
+CORNER_LIBERTY = re.compile(r"^read_liberty -corner (\S+) (\S+)$", re.MULTILINE)
+SECTIONS = ["constraints", "electrical", "slack"]
+
+
+class ReportError(Exception):
+    pass
+
+
+@dataclass
+class CornerTiming:
+    setup_ns: float
+    hold_ns: float
+    electrical: int  # slew, capacitance and fanout limits broken
+    unconstrained: int  # ports and endpoints that check_setup names
+
+    @property
+    def worst_ns(self):
+        return worst_slack([self.setup_ns, self.hold_ns])
+
+
+def report_text(path):
+    try:
+        return path.read_text(errors="replace")
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}") from None
+
+
+def worst_slack(values):
+    values = list(values)
+    if not values:
+        raise ReportError("no slack to pick from")
+    return min(values)
+
+
+# LIBERTY
+def corner_liberty(log):
+    """Liberty files of each corner, as a stage of the flow read them."""
+    corners = {}
+    for corner, path in CORNER_LIBERTY.findall(log):
+        corners.setdefault(corner, []).append(path)
+    if not corners:
+        raise ReportError("stage log reads no Liberty by corner")
+    return corners
+
+
+# ROUTING AND DRC
+def route_drc_count(text):
+    """Violations in the detailed router's DRC report; an empty report is a clean route."""
+    if not text.strip():
+        return 0
+    count = len(ROUTE_VIOLATION.findall(text))
+    if count == 0:
+        raise ReportError("route DRC report has text but no 'violation type' entry")
+    return count
+
+
+def antenna_count(log):
+    """Nets that break the antenna rule at the final check of the routing log."""
+    found = ANTENNA_NETS.findall(log)
+    if not found:
+        raise ReportError("routing log has no antenna check result (ANT-0002)")
+    return int(found[-1])
+
+
+def klayout_drc_count(text):
+    """Markers in KLayout's DRC report database."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise ReportError(f"KLayout DRC report is not XML: {error}") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise ReportError("KLayout DRC report has no report-database with items")
+    return len(items.findall("item"))
+
+
+# TIMING
+def sections(text):
+    """Lines under each '## NAME' marker that the timing script prints."""
+    found = {}
+    current = None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            current = line[3:].strip()
+            if current in found:
+                raise ReportError(f"section '{current}' appears twice")
+            found[current] = []
+        elif current is not None:
+            found[current].append(line.rstrip())
+    if "end" not in found:
+        raise ReportError("timing log stops before its end marker")
+    missing = [name for name in SECTIONS if name not in found]
+    if missing:
+        raise ReportError(f"timing log has no section {', '.join(missing)}")
+    return found
+
+
+def corner_timing(text):
+    found = sections(text)
+
+    unconstrained = 0
+    for line in found["constraints"]:
+        if line.startswith("Warning:"):
+            match = CONSTRAINT_GAP.match(line)
+            if not match:
+                raise ReportError(f"unexpected check_setup line: {line}")
+            unconstrained += int(match.group(1))
+
+    electrical = sum(1 for line in found["electrical"] if line.endswith("(VIOLATED)"))
+
+    slacks = {}
+    for line in found["slack"]:
+        if not line.strip():
+            continue
+        match = WORST_SLACK.match(line.strip())
+        if not match:
+            raise ReportError(f"unexpected line among the slacks: {line}")
+        side, value = match.groups()
+        if side in slacks:
+            raise ReportError(f"worst {side} slack given twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise ReportError(f"worst {side} slack '{value}' is not a number") from None
+        # OpenSTA prints INF, or a huge number, where no path is constrained.
+        if not math.isfinite(number) or abs(number) >= 1e6:
+            raise ReportError(f"worst {side} slack is {value}: no constrained path")
+        slacks[side] = number
+    if set(slacks) != {"max", "min"}:
+        raise ReportError("timing log lacks the worst setup or hold slack")
+
+    return CornerTiming(slacks["max"], slacks["min"], electrical, unconstrained)
