@@ -42,6 +42,11 @@ cdi:
 step-spread:
 	$(PYTHON) scripts/step_spread.py --samples 100 --jobs 6
 
+# model over a thousand fixed-seed mismatch samples at each corner, fitted by the model bench
+# there; reads the offset spread and noise estimate of the last whole sign-off run
+trim-yield: layout
+	$(PYTHON) scripts/trim_yield.py --samples 1000 --units 50 --jobs 6
+
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_high ss_res_low ff_res_high
 
 # each block's shortest bench at the crossings of the supply, temperature and resistor ranges

@@ -395,7 +395,7 @@ def main():
     on_states = ["ref", "pre", "awake"]
     print("current_error_pct = "
           f"{fit.worst_ratio_error([model[f'current_{s}_na'] for s in on_states], [states_values[s] * 1e9 for s in on_states]):.2f}")
-    print(f"current_off_error_na = {abs(model['current_off_na'] - states_values['off'] * 1e9):.3f}")
+    print(f"current_off_error_na = {abs(model['current_off_na'] - states_values['off'] * 1e9):.4f}")
     for state in WINDOWS:
         print(f"current_{state}_na = {states_values[state] * 1e9:.3f}")
         print(f"model_current_{state}_na = {model[f'current_{state}_na']:.3f}")

@@ -115,7 +115,7 @@ def study(corner, parameters, spreads, spread_mv, noise_mv, samples, seed):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=1000)
-    parser.add_argument("--units", type=int, default=30, help="block Monte Carlo samples at each corner")
+    parser.add_argument("--units", type=int, default=50, help="block Monte Carlo samples at each corner")
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--worker")
     arguments = parser.parse_args()
