@@ -5,7 +5,7 @@ CONFIG := signoff/fukat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all rtl test check wake logic reset flow signoff cdi step-spread trim-yield crossings layout clean
+.PHONY: all rtl test check wake logic reset flow signoff cdi step-spread trim-yield datasheet crossings layout clean
 
 all: rtl
 
@@ -64,6 +64,10 @@ crossings: rtl
 # sequencer through the kit's stock OpenROAD flow, timed at the slow and fast Liberty corners
 flow:
 	$(PYTHON) scripts/flow.py
+
+# datasheet curves from the trim-yield run and the last whole sign-off run
+datasheet: layout
+	$(PYTHON) scripts/datasheet.py
 
 # drawn core; the PNG is committed, the GDS stays in build/
 layout:

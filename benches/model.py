@@ -269,9 +269,10 @@ def wake_worker(run, folder, gain):
     edges = strobe_edges(time, wave["v(strobe)"], run.vdd)
     settles = []
     for change, end in ((TRIM_AT, CAL_AT), (CAL_AT, WAKE_END)):
-        counted = edges[(edges > change) & (edges < end)]
-        samples = np.interp(counted - 5e-9, time, output)
-        settles.append(fit.settle_edges(samples, samples[-1], band, change, counted))
+        # The time is that of the sample before the edge, which the decision on that edge sees.
+        reads = edges[(edges > change) & (edges < end)] - 5e-9
+        samples = np.interp(reads, time, output)
+        settles.append(fit.settle_edges(samples, samples[-1], band, change, reads))
     values["TRIM_SETTLE_S"] = max(settles)
     values["trim_settle_s"], values["cal_settle_s"] = settles
     return values

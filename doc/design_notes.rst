@@ -343,6 +343,48 @@ Wake sequencer and benches
   stopped make before the summary lines. The loop now goes on regardless, and the last line still
   fails any crossing whose run did not finish.
 
+Model and sequencer
+-------------------
+
+Figures in this section are from the model bench at tt (`signoff sim signoff/fukat.toml model
+--corner tt`, extracted core) and from `make trim-yield`, both on 2026-12-25.
+
+* **Latch offset and delay from a bare resistor.** The first latch bench drove the latch through
+  the preamp's output resistance alone (490 kOhm). The strobe's kickback then moved the inputs
+  freely, which gave a latch offset of 1.61 mV (0.67 mV at the input) and delays 2.5 times those
+  of the core (model 10.2 ns against 3.8 ns at 2 mV). The preamp bench now also reads the
+  output capacitance from the admittance at outp at 10 MHz, and the latch bench puts it on each
+  input. The offset error fell from 0.78 to 0.16 mV and the delay error to 5.8%.
+* **Reference-on current 29% low in the model.** The bleed line's replica, level shift and
+  followers run on vdda from nbias, so they draw 231 nA as soon as the reference runs, not with
+  en_pre. The model carries them as their own current on en_ref, and every state now agrees
+  within 0.1%.
+* **Decisions unknown at ss_cold on the fourth edge.** The trim settling time was counted to the
+  strobe edge's 50% crossing, 0.5 ns after the ideal edge, so at ss_cold (3.40 us, exactly four
+  periods less 0.6 us) the model refused the decision on the fourth edge that the transistors
+  take correctly. It is now counted to the sample just before the edge. Note that the preamp
+  needs all four edges at ss_cold, where the output is still outside 0.5 mV at the input on the
+  third edge.
+* **Reference start with the preamp off.** The wake bench, where en_pre follows the reference by
+  6 us, sees one tail copy reach 98% of its final current 2.34 us after en_ref at tt, against
+  1.66 us in the bias bench, where the preamp is on from the start. The macro still sees both
+  bias lines within 0.004 mV at the first decision after ready, so no row misses. We record it
+  because the model's reference start-up parameter (2.84 us at tt, the last exit from the 2%
+  band) comes from the wake bench.
+* **Unit mismatch against the measured step spread.** The first block Monte Carlo run took each
+  unit current over the nominal one, which gave a common error of 5.9% sigma, against the 4.0%
+  that `make step-spread` measures for the step itself. A reference current that moves the
+  replica moves the pair's tail too, and with it the transconductance that refers the step to
+  the input. Each sample's currents are now taken over its own transconductance, which gives
+  3.8%.
+* **Icarus traps.** `$isunknown` on a concatenation returned 1 for known bits, so the model
+  tests the reduction XOR against x instead. `$countones` of a function's result counted wrongly,
+  so the reset test copies the flags to a variable first.
+* **Flow.** The stock power grid needs a core wider than 28.8 um, so the die is 40 by 40 um.
+  The tie cell needs padding at every legalising step (npc.2). The worst slack is hold at both
+  Liberty corners. The flow's own LVS step does not run as installed, so the sequencer's layout
+  is not compared with its netlist.
+
 Crossings
 ---------
 

@@ -108,8 +108,8 @@ def settle_time(time, value, final, band, start):
 
 
 def settle_edges(samples, final, band, change, edges):
-    """Time from a change to the first strobe edge from which every sample taken at an edge
-    stays within band of final."""
+    """Time from a change to the first of the samples (one at each strobe edge) from which every
+    sample stays within band of final."""
     samples = np.asarray(samples, dtype=float)
     edges = np.asarray(edges, dtype=float)
     if samples.shape != edges.shape or not samples.size or not np.all(np.isfinite(samples)):
@@ -121,6 +121,29 @@ def settle_edges(samples, final, band, change, edges):
         raise MeasurementError("the last edge sample is still outside the band")
     first = outside[-1] + 1 if outside.size else 0
     return float(edges[first] - change)
+
+
+# MISMATCH OF THE CAT UNITS
+def unit_spread(results, unit, half, gm):
+    """Relative sigma of one stack, of the scale that every stack shares, and of the cal half.
+    Each current is taken over the sample's own pair transconductance, so a reference current
+    that moves the bleeds and the tail together does not count as a step error."""
+    if len(results) < 10:
+        raise MeasurementError(f"{len(results)} samples are too few for a spread")
+    keys = [f"{side}{bit}" for side in "np" for bit in range(3)] + ["half", "gm"]
+    for result in results:
+        if any(key not in result for key in keys):
+            raise MeasurementError("a sample lacks a finger, the cal half or the transconductance")
+        finite(*[float(result[key]) for key in keys])
+        if not result["gm"] > 0:
+            raise MeasurementError("transconductance must be positive")
+    units = np.array([[result[f"{side}{bit}"] / (1 << bit) / result["gm"] for side in "np" for bit in range(3)]
+                      for result in results]) / (unit / gm)
+    weights = np.array([1, 2, 4, 1, 2, 4], dtype=float)
+    scale = (units * weights).sum(axis=1) / weights.sum() - 1
+    single = np.concatenate([units[:, 0], units[:, 3]]) - 1 - np.concatenate([scale, scale])
+    halves = np.array([result["half"] / result["gm"] for result in results]) / (half / gm) - 1
+    return float(single.std(ddof=1)), float(scale.std(ddof=1)), float((halves - scale).std(ddof=1))
 
 
 # ICARUS

@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT))
 from fukat import jobs, kit  # noqa: E402
 from fukat import model as fit  # noqa: E402
 from fukat.ngspice import Session  # noqa: E402
-from fukat.offset import MeasurementError  # noqa: E402
 
 BUILD = ROOT / "build" / "trim_yield"
 SIGNOFF_VALUES = ROOT / "build" / "signoff" / "fukat" / "spec" / "values.csv"
@@ -34,7 +33,8 @@ def unit_worker(folder):
     session = Session(bench.preamp_deck(run, folder / "units.sp"), folder / "ngspice.log")
     vdd = run.vdd
 
-    def point(code, cal, vectors):
+    def point(code, cal, vectors, difference=0.0):
+        session.command(f"alter vdifference dc = {difference:.9g}")
         for bit in range(3):
             session.command(f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}")
         session.command(f"alter vcal dc = {vdd if cal else 0}")
@@ -55,20 +55,9 @@ def unit_worker(folder):
         fingers[f"p{bit}"] = zero[1] - on[1]
     low, high = point(4, False, held), point(4, True, held)
     fingers["half"] = 0.5 * ((high[1] - low[1]) - (high[0] - low[0]))
+    below, above = point(4, False, held, -bench.HELD_STEP_V), point(4, False, held, bench.HELD_STEP_V)
+    fingers["gm"] = fit.transconductance(below[0] - below[1], above[0] - above[1], 2 * bench.HELD_STEP_V)
     return fingers
-
-
-def unit_spread(results, unit, half):
-    """Relative sigma of one stack, of the scale that every stack shares, and of the cal half."""
-    if len(results) < 10:
-        raise MeasurementError(f"{len(results)} samples are too few for a spread")
-    units = np.array([[result[f"{side}{bit}"] / (1 << bit) for side in "np" for bit in range(3)]
-                      for result in results]) / unit
-    weights = np.array([1, 2, 4, 1, 2, 4], dtype=float)
-    scale = (units * weights).sum(axis=1) / weights.sum() - 1
-    single = np.concatenate([units[:, 0], units[:, 3]]) - 1 - np.concatenate([scale, scale])
-    halves = np.array([result["half"] for result in results]) / half - 1
-    return float(single.std(ddof=1)), float(scale.std(ddof=1)), float((halves - scale).std(ddof=1))
 
 
 # FIGURES FROM THE LAST SIGN-OFF RUN
@@ -134,7 +123,7 @@ def main():
         work = {f"{corner}_{seed}": (jobs.prepare(BUILD / "units" / f"{corner}_{seed}", corner, texts, seed), ())
                 for seed in range(1, arguments.units + 1)}
         results = list(jobs.run_all(Path(__file__), work, arguments.jobs).values())
-        spreads = unit_spread(results, parameters["UNIT_A"], parameters["HALF_A"])
+        spreads = fit.unit_spread(results, parameters["UNIT_A"], parameters["HALF_A"], parameters["GM_S"])
         spread_mv = signoff_figure("offset_code4_spread", corner)
         noise_mv = signoff_figure("noise_estimate", corner)
         figures = study(corner, parameters, spreads, spread_mv, noise_mv, arguments.samples, 1000 * (number + 1))
@@ -144,7 +133,7 @@ def main():
                   f"noise_mv = {noise_mv:.3f}", f"unit_sigma_pct = {spreads[0] * 100:.3f}",
                   f"common_sigma_pct = {spreads[1] * 100:.3f}", f"half_sigma_pct = {spreads[2] * 100:.3f}",
                   f"step_mv = {2 * parameters['UNIT_A'] / parameters['GM_S'] * 1e3:.3f}"]
-        print("\n".join(lines[-12:]), flush=True)
+        print("\n".join(lines[-11:]), flush=True)
     RESULT.write_text("\n".join(lines) + "\n")
 
 

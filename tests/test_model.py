@@ -105,6 +105,51 @@ def test_settle_edges_first_edge_after_the_last_miss():
         model.settle_edges(samples[:3], 0.0, 1e-3, 1e-6, edges)
 
 
+# CAT UNIT MISMATCH
+def unit_sample(common, single=0.0, half=0.0, gm=5e-6, unit=18e-9):
+    """Finger currents of one sample: every stack scaled by common, the two bit 0 stacks moved by
+    +-single, and the transconductance at gm."""
+    scale = unit * gm / 5e-6 * (1 + common)
+    values = {f"{side}{bit}": scale * (1 << bit) for side in "np" for bit in range(3)}
+    values["n0"] += unit * gm / 5e-6 * single
+    values["p0"] -= unit * gm / 5e-6 * single
+    values["half"] = 9e-9 * gm / 5e-6 * (1 + common + half)
+    values["gm"] = gm
+    return values
+
+
+def test_unit_spread_separates_common_and_single_errors():
+    commons = [0.04, -0.04] * 10
+    results = [unit_sample(common) for common in commons]
+    single, common, half = model.unit_spread(results, 18e-9, 9e-9, 5e-6)
+    assert common == pytest.approx(np.std(commons, ddof=1), rel=1e-6)
+    assert single == pytest.approx(0.0, abs=1e-9)
+    assert half == pytest.approx(0.0, abs=1e-9)
+
+    results = [unit_sample(0.0, single=value) for value in [0.01, -0.01] * 10]
+    single, common, half = model.unit_spread(results, 18e-9, 9e-9, 5e-6)
+    assert common == pytest.approx(0.0, abs=1e-9)
+    assert single == pytest.approx(0.01 * np.sqrt(40 / 39), rel=1e-3)
+
+
+def test_unit_spread_takes_each_sample_over_its_own_transconductance():
+    results = [unit_sample(0.0, gm=gm) for gm in [4.5e-6, 5.5e-6] * 10]
+    assert model.unit_spread(results, 18e-9, 9e-9, 5e-6) == pytest.approx((0.0, 0.0, 0.0), abs=1e-9)
+
+
+def test_unit_spread_refuses_few_or_garbled_samples():
+    with pytest.raises(MeasurementError):
+        model.unit_spread([unit_sample(0.0)] * 5, 18e-9, 9e-9, 5e-6)
+    broken = [unit_sample(0.0) for _ in range(12)]
+    del broken[3]["half"]
+    with pytest.raises(MeasurementError):
+        model.unit_spread(broken, 18e-9, 9e-9, 5e-6)
+    broken = [unit_sample(0.0) for _ in range(12)]
+    broken[0]["gm"] = float("nan")
+    with pytest.raises(MeasurementError):
+        model.unit_spread(broken, 18e-9, 9e-9, 5e-6)
+
+
 # COMPARISON
 def test_worst_difference_in_both_orders():
     assert model.worst_difference([1.0, -3.0], [1.5, -2.0]) == pytest.approx(1.0)
