@@ -136,10 +136,10 @@ and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low)
 column says whether a figure comes from the extracted core (preamp and latch drawn, the other
 blocks schematic), the schematic or the model. Runs:
 
-* **A**: the whole `signoff run signoff/fukat.toml` of RUN_A.
+* **A**: the whole `signoff run signoff/fukat.toml` of 2026-12-25 on this commit's netlists.
 * **B**: `signoff run` on `signoff/fukat_preamp.toml` and `signoff/fukat_latch.toml`, same day.
 * **D**: `make step-spread`, 100 mismatch samples at tt.
-* **Y**: `make trim-yield` of RUN_Y (results in `doc/trim_yield.toml`).
+* **Y**: `make trim-yield` of 2026-12-25 (results in `doc/trim_yield.toml`).
 
 .. list-table::
    :header-rows: 1
@@ -258,16 +258,16 @@ blocks schematic), the schematic or the model. Runs:
      - A
      - extracted
    * - Trimmed samples within 5 mV
-     - YIELD5_MIN
-     -
-     -
+     - 100%
+     - 100%
+     - 100%
      - 1000 samples a corner
      - Y
      - model
    * - Trimmed samples within 3 mV
-     - YIELD3_MIN
-     -
-     - YIELD3_MAX
+     - 65.3%
+     - 79.7%
+     - 90.3%
      - 1000 samples a corner
      - Y
      - model
@@ -314,16 +314,16 @@ the extracted core. Figures of run A at tt:
      - Model against transistors
      - Limit
    * - Offset at each of the eight codes
-     - MODEL_OFFSET worst difference
+     - 0.16 mV worst difference
      - 1 mV
    * - Delay at 2, 10 and 50 mV overdrive
-     - MODEL_DELAY worst difference
+     - 5.8% worst difference
      - 20%
    * - Current with the reference, the preamp and all domains on
-     - MODEL_CURRENT worst difference
+     - 0.10% worst difference
      - 10%
    * - Current with every domain off
-     - MODEL_OFF difference
+     - 0.0001 nA difference
      - 5 nA
 
 The model's weights are the designed ones times one measured unit, so a CAT whose stacks are
@@ -340,6 +340,6 @@ Sequencer implementation
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd in `make flow`, timed at the
 slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. In run A
-it routes with FLOW_VIOLATIONS violations, and its worst slack is FLOW_SLOW ns at the slow corner
-and FLOW_FAST ns at the fast corner (hold in both). Its self-checking bench around the model and
-its reset test pass in Icarus (LOGIC_FAILURES failures, RESET_UNKNOWN unknown outputs after reset).
+it routes with 0 violations, and its worst slack is 0.60 ns at the slow corner
+and 0.14 ns at the fast corner (hold in both). Its self-checking bench around the model and
+its reset test pass in Icarus (0 failures, 0 unknown outputs after reset).

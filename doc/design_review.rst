@@ -32,8 +32,8 @@ results table.
      - high
      - The offset bisection spans ±80 mV in eleven decisions, decides both ends first and gives
        no figure unless they differ. The model uses the CAT's binary weights as designed.
-     - tests/test_offset.py; model row
-     - bisection yes, model not built
+     - tests/test_offset.py; model row (model_offset) and fault cat_weights_swapped
+     - yes
    * - R3
      - A start-up that never turns off still settles to its own final value, so the start-up row
        passes.
@@ -182,9 +182,11 @@ results table.
    * - V5
      - The model cannot see the CAT weights.
      - medium
-     - The model is not built yet; it will build each code from the designed weights.
-     - model row (pending)
-     - not built
+     - The model builds each code from the designed weights times the unit current measured on
+       bit 0, and the yield study draws a common and a per-stack error of the units and an error
+       of the cal half unit from a block Monte Carlo run.
+     - model row (model_offset), fault cat_weights_swapped, make trim-yield
+     - yes
 
 The bias line plan (bleed gates on a line of their own, driven outside the reference's loop) was
 reviewed the same way, by hand calculation. The findings that held are below, with how the

@@ -11,6 +11,11 @@ nbias and a clamp, so that the reference's loop never carries them and a trim ch
 within four strobe periods. The reference's core is cascoded, so its current, and with it the
 CAT step, follows temperature but not the supply.
 
+A real-number SystemVerilog model of the macro, built around the real wake sequencer and fitted
+from block benches at each corner, agrees with the extracted core on the offset at every code,
+the decision delay and the supply current, and drives a thousand-sample trim-yield study. The
+datasheet is `doc/datasheet.rst`.
+
 ```
             vdda ──┬───────────────┬───────────────┬───────────────┐
                 [header]        [header]        [header]           │
@@ -65,7 +70,9 @@ buffers are schematics without wire estimates on the drawn nets.
 Runs behind the figures, all on this commit's netlists, 2026-12-25: **A** is the whole
 `signoff run signoff/fukat.toml` (tt, ss_cold, ff_hot, drawn core extracted), **B** is
 `signoff run` on `signoff/fukat_preamp.toml` and `signoff/fukat_latch.toml`, **C** is `make cdi`'s script with three jobs,
-**D** is `make step-spread` and **E** is `make crossings`. C and D run on the schematic.
+**D** is `make step-spread`, **E** is `make crossings` and **Y** is `make trim-yield`. C and D run
+on the schematic. Run A ends SIGNOFF PASS, as do both runs of B. The datasheet
+(`doc/datasheet.rst`) gives the same figures as minimum, typical and maximum, with its curves.
 
 | figure | limit | tt | worst of ss_cold, ff_hot | run | met |
 |---|---|---|---|---|---|
@@ -97,7 +104,16 @@ Runs behind the figures, all on this commit's netlists, 2026-12-25: **A** is the
 | preamp alone: gain at code 4, extracted | 2 to 3 | 2.40 | 2.31 (ss_cold), 2.65 (ff_hot) | B | yes |
 | latch alone: decision from 10 mV, extracted | ≤ 12 ns | 3.54 ns | 8.36 ns (ss_cold) | B | yes |
 | code 3 to 4 step spread, 100 samples | ≤ 0.9 mV at 3 sigma | 0.88 mV | not run | D | yes |
-| model against transistors, sequencer bench, reset test, flow | | | | none, not built | no |
+| model against transistors, offset at the eight codes | ≤ 1 mV | 0.16 mV | tt only | A | yes |
+| model against transistors, delay at 2, 10 and 50 mV | ≤ 20% | 5.8% | tt only | A | yes |
+| model against transistors, supply current in each state | ≤ 10%, off ≤ 5 nA | 0.10%, off 0.0001 nA | tt only | A | yes |
+| trimmed samples of the model within 5 mV, 1000 a corner | printed | 100% | 100% | Y | printed |
+| trimmed samples of the model within 3 mV, 1000 a corner | printed | 79.7% | 90.3% (ss_cold), 65.3% (ff_hot) | Y | printed |
+| worst trimmed offset of the model, 1000 a corner | printed | −4.14 mV | 3.68 mV (ss_cold), −4.55 mV (ff_hot) | Y | printed |
+| sequencer bench failures, Icarus | 0 | 0 | no corners | A | yes |
+| outputs unknown after reset, Icarus | 0 | 0 | no corners | A | yes |
+| sequencer through the stock OpenROAD flow: violations | 0 | 0 | no corners | A | yes |
+| worst slack with 5% derate, slow and fast Liberty | ≥ 0 ns | slow 0.60 ns, fast 0.14 ns | no corners | A | yes |
 
 Run E's figures, at five crossings of the supply, temperature and resistor ranges, are in the
 design notes under Crossings.
@@ -112,32 +128,54 @@ that hold a minimum-width device, such as the bias line's replica and followers,
 perturbed, because a 5% narrower minimum device has no model. The table is in
 `cdi/sensitivity.csv`.
 
-Rows still open, with the figure reached, are listed in `signoff/pending`, which CI prints.
+Each planted fault is caught in run A or B: cat_weights_swapped (the CAT's two- and four-unit
+stacks exchanged in the netlist and the layout alike, so LVS passes) moves model_offset to
+14.6 mV, ready_early (ready raised with en_lat) gives 415 sequencer bench failures,
+startup_gate misses bias_startup, and layout_cat_finger fails LVS of the preamp.
+
+Rows still open, with the figure reached, are listed in `signoff/pending`, which CI prints. Each
+has its attempts recorded in the design notes:
+
+* the stretch figure for the trimmed offset (within 3 mV): 13 of 60 trim-bench samples outside
+  (run A), and 20.3%, 9.7% and 34.7% of the model's samples at tt, ss_cold and ff_hot (run Y);
+  three bits cannot reach it with the span that ss_cold needs (Design notes, Preamp and CAT);
+* the crossings outside the sign-off corners (run E): the reference's start-up takes up to
+  3.05 us at 1.62 V and 70 C, and the preamp gain leaves 2 to 3 with the resistor corner against
+  the transistor corner (Design notes, Crossings).
 
 ## Running
 
-On a machine with the tools below:
+CI runs `.ci/run`, which checks the tools, installs the Python packages and runs `make check`:
+the unit tests, the drawn core, then `signoff run` whole on every configuration in signoff/.
 
 ```
-make wake       # the whole macro waking from zero and slicing the wake pattern at tt
-make layout     # the drawn preamp and latch in build/layout, and their pictures in doc/
-make check      # the unit tests, the layout, then `signoff run` on every configuration in
-                # signoff/, whole
-make crossings  # the shortest benches at the crossings of the supply, temperature and
-                # resistor ranges (outside CI)
+.ci/run         # what CI runs
+make check      # the unit tests, the layout, then `signoff run` on every configuration
 ```
 
-`make cdi` runs the critical device identification and writes `cdi/sensitivity.csv` and
-`cdi/result.toml`. `make step-spread` runs the 100-sample spread of the code 3 to 4 step and writes
-`cdi/step_spread.toml`. Both run on the schematic.
+Other targets, outside CI:
+
+| target | what it runs |
+|---|---|
+| `make wake` | the whole macro waking from zero and slicing the wake pattern at tt |
+| `make logic`, `make reset` | the sequencer's bench around the model and its reset test, in Icarus |
+| `make flow` | the sequencer through the kit's stock OpenROAD flow, timed at both Liberty corners |
+| `make layout` | the drawn preamp and latch in build/layout, and their pictures in doc/ |
+| `make crossings` | the shortest benches at the crossings of the supply, temperature and resistor ranges |
+| `make cdi` | critical device identification, into `cdi/sensitivity.csv` and `cdi/result.toml` |
+| `make step-spread` | the 100-sample spread of the code 3 to 4 step, into `cdi/step_spread.toml` |
+| `make trim-yield` | the model fitted at each corner and a thousand-sample trim-yield study, into `doc/trim_yield.toml`; it reads the offset spread and noise estimate of the last whole sign-off run |
+| `make datasheet` | the datasheet's curves in doc/, from the trim-yield run and the last whole sign-off run |
 
 The trim bench leaves the waveforms of each sample's search (strobe, dout, the bleed line, nbias,
 the preamp outputs, the pins and the input noise) in `search.txt` in that sample's run folder.
 
 The project needs ngspice 45 with its shared library and the d_cosim bridge to Icarus
-(`ivlng.so`), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy and
-pytest, KLayout with its Python module (`klayout`, found through `$PYTHON_EXE` where it is set),
-Magic and Netgen, and `signoff`, the sign-off tool that judges every row of the specification.
+(`ivlng.so`), Icarus Verilog 13, the SKY130 PDK under `$PDK_ROOT`, Python 3.11 with numpy,
+pytest and matplotlib (the datasheet's curves), KLayout with its Python module (`klayout`, found
+through `$PYTHON_EXE` where it is set), Magic and Netgen, OpenROAD and Yosys with the
+OpenROAD-flow-scripts in `$FLOW_HOME`, and `signoff`, the sign-off tool that judges every row of
+the specification.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
 
@@ -146,11 +184,13 @@ that failed is on the pending list.
 | folder | contents |
 |---|---|
 | netlist/ | one SPICE subcircuit per block, hand-written except the preamp's CAT stacks, which `fukat_preamp_cat.py` types out; the macro `fukat.spice`; estimated wire loads of the undrawn blocks in `wires/` |
-| rtl/ | the wake sequencer in SystemVerilog |
-| benches/ | ngspice decks and the Python command benches (trim, span) with their post scripts |
-| fukat/ | measurement code: offset bisection, the code search on the running circuit, decision and kickback checks, bias-line settling, identification arithmetic |
-| scripts/ | `make cdi`, `make step-spread` and the crossings configuration |
+| rtl/ | the wake sequencer and the real-number model of the macro, in SystemVerilog |
+| tb/ | the Icarus benches: the model against the transistors, the sequencer's bench, the reset test and the trim-yield study |
+| benches/ | ngspice decks and the Python command benches (trim, span, model) with their post scripts |
+| fukat/ | measurement code: offset bisection, the code search on the running circuit, decision and kickback checks, bias-line settling, identification arithmetic, the model's fits and the flow's reports |
+| flow/ | the sequencer's configuration, constraints and timing script for the stock OpenROAD flow |
+| scripts/ | `make cdi`, `make step-spread`, `make trim-yield`, `make datasheet`, `make flow`, the Icarus bench runner and the crossings configuration |
 | layout/ | the klayout.db script that draws the core leaves |
 | cdi/ | generated identification table, pick and step spread |
 | signoff/ | the locked limits, the configurations of the macro and of the drawn preamp and latch, and the pending list |
-| doc/ | design review, design notes, core layout notes and the generated pictures of the drawn cells |
+| doc/ | datasheet, design review, design notes, core layout notes, the trim-yield result and the generated pictures |
