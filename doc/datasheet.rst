@@ -291,12 +291,12 @@ Model
 (inp and inn as real voltages, the analog supply current as a real output), built around the
 real wake sequencer and run in Icarus. It reads:
 
-* offset = pair offset + V_latch / A + I_unit (2 w(code) - 7 - 2 cal I_half / I_unit) / g_m, where
+* ``offset = V_pair + V_latch / A + (I_unit (2 w(code) - 7) - 2 cal I_half) / g_m``, where
   w(code) is the number of unit stacks that the code switches onto the outn side with the
   designed binary weights 1, 2 and 4;
-* delay = t_fixed + tau ln(V_swing / (A |v_in - offset|)), with V_swing = vdd/2;
-* supply current = I_leak + I_ref + I_line while en_ref is high, + I_pre while en_pre is high,
-  + I_idle + Q_latch f_strobe while en_lat is high;
+* ``delay = t_fixed + tau ln(V_swing / (A abs(v_in - offset)))``, with ``V_swing = vdd/2``;
+* supply current ``I_leak``, plus ``I_ref + I_line`` while en_ref is high, ``I_pre`` while en_pre
+  is high and ``I_idle + Q_latch f_strobe`` while en_lat is high;
 * a decision taken before the reference has started, before the preamp has settled after
   en_pre, or within t_trim of a trim or cal change drives dout unknown.
 
@@ -325,6 +325,72 @@ the extracted core. Figures of run A at tt:
    * - Current with every domain off
      - 0.0001 nA difference
      - 5 nA
+
+Parameters fitted by the model bench in run Y, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - ss_cold
+     - tt
+     - ff_hot
+   * - unit step current (nA)
+     - 14.6
+     - 17.6
+     - 22.3
+   * - cal half current (nA)
+     - 7.28
+     - 8.78
+     - 11.1
+   * - pair transconductance (uS)
+     - 4.43
+     - 4.86
+     - 5.41
+   * - preamp gain
+     - 2.37
+     - 2.4
+     - 2.48
+   * - latch offset at its inputs (mV)
+     - 0.0635
+     - 0.083
+     - 0.0635
+   * - regeneration time constant (ns)
+     - 0.571
+     - 0.343
+     - 0.2
+   * - fixed delay (ns)
+     - 2.99
+     - 2.02
+     - 1.49
+   * - reference current (nA)
+     - 471
+     - 563
+     - 741
+   * - bleed line current (nA)
+     - 191
+     - 231
+     - 294
+   * - preamp current (nA)
+     - 1.14e+03
+     - 1.37e+03
+     - 1.77e+03
+   * - latch charge a strobe period (fC)
+     - 103
+     - 130
+     - 159
+   * - reference start to 2%, preamp off (us)
+     - 2.56
+     - 2.84
+     - 2.29
+   * - preamp settling after en_pre (us)
+     - 2.8
+     - 2.56
+     - 2.38
+   * - settling after a trim or cal change (us)
+     - 3.4
+     - 2.4
+     - 2.4
 
 The model's weights are the designed ones times one measured unit, so a CAT whose stacks are
 wired with the wrong weights shows as a model error (14.6 mV with the two- and four-unit stacks
