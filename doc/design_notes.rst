@@ -377,6 +377,19 @@ Figures in this section are from the model bench at tt (`signoff sim signoff/fuk
   replica moves the pair's tail too, and with it the transconductance that refers the step to
   the input. Each sample's currents are now taken over its own transconductance, which gives
   3.8%.
+* **Preamp output common mode through a trim change (model bench's wake bench, CI run of
+  2026-12-25, tt).** We read the blocks' waveforms through the wake, a code change from 4 to 3 and
+  a cal change. After the code change both preamp outputs rise together from 0.89 V to 1.71 V,
+  0.8 us after the change, while the bleeds carry the extra current of the dipping bleed line.
+  They are still at 1.36 V on the second edge after the change and back at 0.89 V by the third.
+  The difference, referred to the input, reads 6.97 mV on the second edge against 3.57 mV
+  settled, and it is within 0.02 mV from the third edge on. en_pre gives the same rise to 1.72 V.
+  The cal change moves the common mode by under 60 mV. Only decisions before the fourth edge
+  see the high common mode, where the latch's PMOS pair is slow, so the N = 4 wait covers it. The
+  preamp supply current is 145 nA low on the second edge and settled from the fourth.
+* **Two slips in the first model bench.** The preamp bench's deck was written with its arguments
+  swapped, and the tail copy's current was read with the source's sign, so the start-up time
+  looked for a negative current. Both stopped the bench with an error, and no figure was printed.
 * **Icarus traps.** `$isunknown` on a concatenation returned 1 for known bits, so the model
   tests the reduction XOR against x instead. `$countones` of a function's result counted wrongly,
   so the reset test copies the flags to a variable first.
