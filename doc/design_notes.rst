@@ -386,7 +386,8 @@ Figures in this section are from the model bench at tt (`signoff sim signoff/fuk
   settled, and it is within 0.02 mV from the third edge on. en_pre gives the same rise to 1.72 V.
   The cal change moves the common mode by under 60 mV. Only decisions before the fourth edge
   see the high common mode, where the latch's PMOS pair is slow, so the N = 4 wait covers it. The
-  preamp supply current is 145 nA low on the second edge and settled from the fourth.
+  preamp supply current is 145 nA low on the second edge and within about 25 nA of settled from
+  the fourth, read just before each edge.
 * **Two slips in the first model bench.** The preamp bench's deck was written with its arguments
   swapped, and the tail copy's current was read with the source's sign, so the start-up time
   looked for a negative current. Both stopped the bench with an error, and no figure was printed.
