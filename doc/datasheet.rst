@@ -57,7 +57,7 @@ Pins
      - 1 MHz decision clock, decides on the rising edge; may be stopped in power-down
    * - en
      - input
-     - wake request, asynchronous; low powers every domain down and clears the sequencer
+     - wake request, asynchronous; low powers every domain down and clears the sequencer; must be held low until vdda and vddd are within range, because the sequencer has no power-on reset and the reference starts when en_ref rises
    * - trim0, trim1, trim2
      - input
      - CAT code, trim2 the most significant bit; a higher code raises the offset
@@ -114,8 +114,9 @@ Operating conditions
 Wake
 ----
 
-While en is low every domain is off, dout is low and the sequencer is cleared. en is
-synchronised by two flops on the strobe. After en rises, the sequencer asserts en_ref on the
+While en is low every domain is off, dout is low and the sequencer is cleared. en must be held
+low until vdda and vddd are within range, because the sequencer has no power-on reset and the
+reference starts when en_ref rises. en is synchronised by two flops on the strobe. After en rises, the sequencer asserts en_ref on the
 second rising strobe edge, en_pre on the third, en_lat on the fourth and ready on the eighth, so
 the first valid decision is taken on the ninth edge. The four edges between en_lat and ready let
 the bleed stacks form their channels. Dropping en clears every output at once, and the sequence
@@ -143,8 +144,10 @@ The code is found while the TIA is quiet (zero differential input at the pins):
 
 Because cal lowers the offset by half a step during the search, the search rounds to the nearest
 code instead of truncating. The seven votes keep the input-referred noise (0.23 to 0.24 mV rms estimated)
-from flipping a bit. After any later change of trim or cal, decisions are valid from the fourth
-rising strobe edge (N = 4). A search takes 30 strobe periods.
+from flipping a bit. After a change of one code, a change of cal or a step of this procedure,
+decisions are valid from the fourth rising strobe edge (N = 4). A larger change can take longer:
+after a change from 7 to 0 at ss_cold the fourth edge is not yet settled. A search takes 30
+strobe periods.
 
 .. image:: datasheet_offset.png
    :width: 60%

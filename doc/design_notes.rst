@@ -464,6 +464,15 @@ Calibration pin and trim search
   first edge. The analog supply draws about 0.9 uA more for 2 us after a code change (1.1 uA at
   ff_hot) and nothing more after a cal change, where pbleed moves by only 62 to 78 mV.
 
+* **N = 4 claimed for any change.** The documents gave N = 4 after any change of trim or cal, while
+  the retrim bench covers 4 to 3, 3 to 4 and cal only. A scratch run on the extracted core at
+  ss_cold, with the code stepped from 7 to 0 50 ns before a rising edge and the input 0.5 mV above
+  code 0's settled threshold, still decided 0 on the fourth edge and 1 from the fifth; 1.5 mV above,
+  the fourth edge was right. The pin rows and the datasheet now claim N = 4 for a change of one
+  code, of cal and for the procedure's steps, and name the 7 to 0 case. The preamp output's distance
+  from settled, divided by the gain, overstates the threshold's error after such a change, because
+  at code 0 that output is large and the gain is still moving.
+
 StrongARM and SR latch
 ----------------------
 
@@ -538,6 +547,21 @@ Wake sequencer and benches
   moved in their fourth decimal, the macro's total rose from 4.7849 to 4.7859 uW and the analog
   supply's power from 4.61128 to 4.61137 uW. Every other figure of the run is unchanged. The two
   changes were not run apart, so which one moved the rails was not traced.
+
+* **en high while the supplies rise.** The sequencer's flops clear only while en is low, and the
+  reference's start-up kick is precharged only while en_ref is low. Scratch runs of the extracted
+  core with en_ref, en_pre and en_lat rising with the supply (ramps of 1 and 100 us) left nbias 460
+  to 640 mV below its level and every decision at zero input at code 4 wrong, at tt, ss_cold, ss at
+  1.62 V and 70 C and fs at 1.62 V and 0 C, and at ff_hot on the 1 us ramp. The ngspice view hides
+  it, because its input bridge reads en as low through the first half of the ramp and clears the
+  flops. The pin tables and the datasheet's Wake section now require en low until vdda and vddd
+  are within range.
+* **Close pin changes lost by d_cosim.** trim2 falling and trim1 rising together through kit buf_1
+  drivers, a few tens of picoseconds apart, left code 000 at the core instead of 010 at tt in a
+  scratch deck, and a later trim0 rise gave 001 instead of 011. d_cosim drops a change that
+  arrives within the model's delay after another. With the delay at 10 ps, or the pins moved 20 ns
+  apart, the code followed. The macro netlist and the README say how a deck avoids it; the trim
+  bench drives the core directly and is not affected.
 
 Model and sequencer
 -------------------

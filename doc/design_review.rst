@@ -379,3 +379,10 @@ findings held. A held-out run of the autotrim bench at the same review gave a si
      - autotrim_gate_residual at every corner; the same draw rerun (Design notes, Power while
        searching)
      - yes
+   * - H2
+     - The documents let en rise with the supplies, claimed N = 4 after any trim change and hid
+       d_cosim dropping close pin changes.
+     - medium
+     - The pin tables, datasheet and netlist state each limit.
+     - documents only
+     - yes

@@ -19,6 +19,9 @@ Xcore vdda vssa inp inn strobe en_ref en_pre en_lat core_code0 core_code1 core_c
 * WAKE SEQUENCER
 * The sequencer runs in Icarus through d_cosim. Each deck defines the model fukat_wake_cosim
 * with the compiled sequencer's path, because only the deck knows the project root.
+* d_cosim loses a pin change that reaches it within the model's delay after another one, so a
+* deck that moves trim or cal pins together gives the model a delay shorter than the skew
+* between their edges, or moves them further apart than the delay.
 * The input bridge has one threshold: an unknown state between two would give Verilog a
 * second posedge on every strobe edge. Icarus takes trim[2:0] and gives code[2:0] most
 * significant bit first.

@@ -44,8 +44,8 @@ datasheet is `doc/datasheet.rst`.
 | vddd, vssd | supply | wake sequencer, same voltage as vdda |
 | inp, inn | input | TIA output, 0.9 V common mode, source impedance up to 5 kOhm |
 | strobe | input | 1 MHz decision clock, decides on the rising edge, stopped in power-down |
-| en | input | wake request, asynchronous; low is power-down |
-| trim0, trim1, trim2 | input | CAT code, a higher code raises the offset; may change while ready is high, and decisions are valid again from the fourth rising strobe edge after a change (N = 4) |
+| en | input | wake request, asynchronous; low is power-down; must be held low until vdda and vddd are within range, because the sequencer has no power-on reset and the reference starts when en_ref rises |
+| trim0, trim1, trim2 | input | CAT code, a higher code raises the offset; may change while ready is high; after a change of one code or a step of the trim procedure, decisions are valid again from the fourth rising strobe edge (N = 4), but a change from 7 to 0 is not settled on the fourth edge at ss_cold |
 | cal | input | search aid: while high, half a CAT unit of bleed moves from the outn side to the outp side, which lowers the offset by half a step at the same total bleed; low in normal use; the same wait of N = 4 edges after a change |
 | dout | output | 1 when inp − inn exceeds the offset, valid within 20 ns of the strobe's rising edge; low in power-down |
 | ready | output | decisions are valid from the next rising strobe edge |
@@ -120,8 +120,8 @@ and maximum, with its curves.
 | en to first correct decision | ≤ 10 us | 8.30 us | 8.31 us (ss_cold) | A | yes |
 | bias lines off settled at the first decision after ready | ≤ 1 mV | 0.003 mV | 0.003 mV (ff_hot) | A | yes |
 | preamp output off settled at the first decision, input-referred | ≤ 0.5 mV | 0.039 mV | 0.088 mV (ss_cold) | A | yes |
-| bias lines off settled on the fourth edge after a trim or cal change | ≤ 1 mV | 0.13 mV | 0.26 mV (ss_cold) | A | yes |
-| preamp output off settled on the fourth edge after a change, input-referred | ≤ 0.5 mV | 0.055 mV | 0.16 mV (ss_cold) | A | yes |
+| bias lines off settled on the fourth edge after a change of 4 to 3, 3 to 4 or cal | ≤ 1 mV | 0.13 mV | 0.26 mV (ss_cold) | A | yes |
+| preamp output off settled on the fourth edge after a change of 4 to 3, 3 to 4 or cal, input-referred | ≤ 0.5 mV | 0.055 mV | 0.16 mV (ss_cold) | A | yes |
 | active power, analog supply, 1 MHz | ≤ 5 uW | 4.39 uW | tt only | A | yes |
 | macro after ready, analog supply, the buffers' digital supply and the logic's flow estimate, 1 MHz | ≤ 5 uW | 4.41 uW (estimate) | tt only | A | yes |
 | macro while the autotrim search runs, edges 2 to 48, analog and digital supplies of a transistor wake and the logic's flow estimate | ≤ 5 uW | 5.01 uW for about 47 us (estimate) | tt only | A | no |
@@ -234,6 +234,11 @@ Other targets, outside CI:
 | `make step-spread` | the 100-sample spread of the code 3 to 4 step, into `cdi/step_spread.toml` |
 | `make trim-yield` | the model fitted at each corner and a thousand-sample trim-yield study of the host's search and of autotrim, into `doc/trim_yield.toml`; it reads the offset spread and noise estimate of the last whole sign-off run |
 | `make datasheet` | the datasheet's curves in doc/, from the trim-yield run and the last whole sign-off run |
+
+In the macro's decks the sequencer runs in Icarus through d_cosim, with the model line that each
+deck defines. d_cosim loses a pin change that reaches it within the model's delay after another
+one, so a deck that moves trim or cal pins together gives the model a delay shorter than the skew
+between their edges, or moves them further apart than the delay.
 
 The trim bench leaves the waveforms of each sample's search (strobe, dout, the bleed line, nbias,
 the preamp outputs, the pins and the input noise) in `search.txt` in that sample's run folder.
