@@ -42,6 +42,11 @@ def main():
                                             "pbleed": waves["v(x1.xcore.xpreamp.pbleed)"]},
                                            run.vdd, ready, autotrim.edge_time(WAKE_EDGES - 1))
     correct, valid = autotrim.judge_after(time, waves["v(strobe)"], waves["v(dout)"], run.vdd, ready, bits)
+    try:
+        first = autotrim.first_correct(time, waves["v(strobe)"], waves["v(dout)"], run.vdd, ready, bits)
+    except autotrim.MeasurementError as error:
+        first = None
+        print(f"note: no first correct decision: {error}")
 
     # SETTLED OFFSET AT THE HELD LEVELS
     offset = wake.offset()
@@ -54,6 +59,8 @@ def main():
     print(f"pattern_correct = {correct}")
     if correct == autotrim.JUDGED_BITS:
         print(f"pattern_valid_ns = {valid * 1e9:.3f}")
+    if first is not None:
+        print(f"first_correct_us = {(first - enable) * 1e6:.3f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"gate_residual_mv = {abs(residual) * 1e3:.4f}")
     print(f"gate_first_vote_mv = {abs(first_vote) * 1e3:.4f}")

@@ -82,9 +82,9 @@ def first_rise(time, value, vdd, after=0.0):
     return float(rises[0])
 
 
-def judge_after(time, strobe, dout, vdd, ready, bits, count=JUDGED_BITS, window=patterns.WINDOW):
-    """The first count pattern bits decided after ready: correct count and slowest valid time.
-    bits[k] is the bit that strobe edge k of the run decides."""
+def judged_after(time, strobe, dout, vdd, ready, bits, count=JUDGED_BITS, window=patterns.WINDOW):
+    """The first count strobe edges after ready, each with (correct, valid time) for the pattern
+    bit it decides. bits[k] is the bit that strobe edge k of the run decides."""
     edges = [edge for edge in decisions.strobe_edges(time, strobe, vdd) if edge > ready]
     if len(edges) < count:
         raise MeasurementError(f"{len(edges)} strobe edges after ready, {count} needed")
@@ -95,8 +95,25 @@ def judge_after(time, strobe, dout, vdd, ready, bits, count=JUDGED_BITS, window=
         if index >= len(bits):
             raise MeasurementError(f"no pattern bit for strobe edge {index}")
         expected.append(bits[index])
-    results = decisions.judge(time, strobe, dout, vdd, edges, expected, window)
+    return edges, decisions.judge(time, strobe, dout, vdd, edges, expected, window)
+
+
+def judge_after(time, strobe, dout, vdd, ready, bits, count=JUDGED_BITS, window=patterns.WINDOW):
+    """The first count pattern bits decided after ready: correct count and slowest valid time."""
+    _, results = judged_after(time, strobe, dout, vdd, ready, bits, count, window)
     return sum(correct for correct, _ in results), max(valid for _, valid in results)
+
+
+def first_correct(time, strobe, dout, vdd, ready, bits, count=JUDGED_BITS, window=patterns.WINDOW):
+    """Time at which the first decision after ready from which every judged bit is right is
+    valid: its strobe edge plus its valid time, as dout's rise for a 1."""
+    edges, results = judged_after(time, strobe, dout, vdd, ready, bits, count, window)
+    if not results[-1][0]:
+        raise MeasurementError(f"the last of the {count} judged decisions after ready is wrong")
+    first = len(results) - 1
+    while first > 0 and results[first - 1][0]:
+        first -= 1
+    return float(edges[first] + results[first][1])
 
 
 def gate_residual(time, strobe, isolate, gatep, gaten, vdd, enable, counted=None, before=2e-9):

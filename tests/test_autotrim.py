@@ -93,6 +93,51 @@ def test_judge_after_counts_only_bits_after_ready():
     assert autotrim.judge_after(TIME, strobe, dout_for(TIME, EDGES, late), VDD, ready, BITS)[0] == 7
 
 
+def test_first_correct_is_the_first_decision_after_ready_with_every_later_bit_right():
+    strobe = square(TIME, EDGES)
+    ready = autotrim.edge_time(3) + 10e-9
+    first = EDGES.index(min(edge for edge in EDGES if edge > ready))
+    delay = 4e-9 if BITS[first] != BITS[first - 1] else 0.0
+
+    dout = dout_for(TIME, EDGES, BITS)
+    assert autotrim.first_correct(TIME, strobe, dout, VDD, ready, BITS) == pytest.approx(
+        EDGES[first] + delay, abs=0.2e-9)
+
+    # twice the decision time shows, and a wrong bit before ready does not count
+    slow = dout_for(TIME, EDGES, BITS, delay=8e-9)
+    assert autotrim.first_correct(TIME, strobe, slow, VDD, ready, BITS) == pytest.approx(
+        EDGES[first] + 2 * delay, abs=0.2e-9)
+    early = list(BITS)
+    early[first - 2] = 1 - early[first - 2]
+    assert autotrim.first_correct(TIME, strobe, dout_for(TIME, EDGES, early), VDD, ready, BITS) == \
+        pytest.approx(EDGES[first] + delay, abs=0.2e-9)
+
+    # a wrong first decision after ready moves the figure to the edge after it
+    wrong = list(BITS)
+    wrong[first] = 1 - wrong[first]
+    later = autotrim.first_correct(TIME, strobe, dout_for(TIME, EDGES, wrong), VDD, ready, BITS)
+    assert EDGES[first + 1] <= later < EDGES[first + 1] + 10e-9
+
+    # a wrong decision among the later ones moves it past that one
+    gap = list(BITS)
+    gap[first + 4] = 1 - gap[first + 4]
+    past = autotrim.first_correct(TIME, strobe, dout_for(TIME, EDGES, gap), VDD, ready, BITS)
+    assert EDGES[first + 5] <= past < EDGES[first + 5] + 10e-9
+
+
+def test_first_correct_refuses_a_wrong_last_bit_or_too_few_edges():
+    strobe = square(TIME, EDGES)
+    ready = autotrim.edge_time(3) + 10e-9
+    last = list(BITS)
+    last[11] = 1 - last[11]
+    with pytest.raises(MeasurementError):
+        autotrim.first_correct(TIME, strobe, dout_for(TIME, EDGES, last), VDD, ready, BITS)
+    with pytest.raises(MeasurementError):
+        autotrim.first_correct(TIME, strobe, dout_for(TIME, EDGES, BITS), VDD, autotrim.edge_time(8), BITS)
+    with pytest.raises(MeasurementError):
+        autotrim.first_correct(TIME, strobe, dout_for(TIME, EDGES, BITS), VDD, ready, BITS[:9])
+
+
 def test_judge_after_needs_enough_edges_and_bits():
     strobe = square(TIME, EDGES)
     dout = dout_for(TIME, EDGES, BITS)
