@@ -8,10 +8,10 @@ from fukat import autotrim, kit  # noqa: E402
 from fukat.ngspice import Session  # noqa: E402
 from fukat.offset import BISECTION_DECISIONS  # noqa: E402
 
-# Ready is due on edge 49 of the run (the 48th after en), so the wake is read to edge 57 and the
+# Ready is due on the 21st edge after en, so the wake is read to the ninth edge after it and the
 # bisection's thirteen decisions follow on the same transient, with a spare period after each of
 # the few large steps.
-WAKE_EDGES = 57
+WAKE_EDGES = 30
 MEASURE_EDGES = BISECTION_DECISIONS + 2 + 6
 
 
@@ -35,7 +35,6 @@ def main():
     gates = [waves["v(strobe)"], waves["v(x1.isolate)"], waves["v(x1.xcore.xpreamp.gatep)"],
              waves["v(x1.xcore.xpreamp.gaten)"]]
     residual, _ = autotrim.gate_residual(time, *gates, run.vdd, enable, autotrim.VOTE_EDGES)
-    first_vote, _ = autotrim.gate_residual(time, *gates, run.vdd, enable, autotrim.FIRST_VOTES)
     transient, held_edges = autotrim.gate_residual(time, *gates, run.vdd, enable)
     line, settled = autotrim.lines_settled(time, waves["v(strobe)"],
                                            {"nbias": waves["v(x1.xcore.nbias)"],
@@ -63,13 +62,11 @@ def main():
         print(f"first_correct_us = {(first - enable) * 1e6:.3f}")
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"gate_residual_mv = {abs(residual) * 1e3:.4f}")
-    print(f"gate_first_vote_mv = {abs(first_vote) * 1e3:.4f}")
     print(f"lines_settled_mv = {settled * 1e3:.4f}")
     print(f"note: {line} is the bias line furthest from its settled level at the first decision after ready")
     print(f"gate_transient_mv = {abs(transient) * 1e3:.4f}")
     print(f"note: gate_residual_mv is the gates' difference before each of the {len(autotrim.VOTE_EDGES)} votes, "
-          f"gate_first_vote_mv before the first vote of each trial, gate_transient_mv before each of the "
-          f"{held_edges} edges with isolate high")
+          f"gate_transient_mv before each of the {held_edges} edges with isolate high")
     print("note: noise-free: no input noise is applied, so the votes and the bisection see none")
     print(f"note: seed {run.seed}, code {code} fine {fine} held; offset from {wake.decisions} decisions on the "
           f"running macro after the pattern bits, ending on strobe edge {wake.last_edge}")

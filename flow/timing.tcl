@@ -7,7 +7,6 @@ read_spef $::env(FUKAT_SPEF)
 
 # CONSTRAINTS
 # The SDC sets the port loads, and OpenSTA times a load set after the SPEF wrongly until the SPEF is read again.
-set ::clock_tree_built 1
 source $::env(FUKAT_SDC)
 set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95

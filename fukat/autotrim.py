@@ -15,18 +15,13 @@ SOURCE_OHMS = 5e3
 COMMON_MODE = 0.9
 PATTERN_V = patterns.DIFFERENCE_V
 JUDGED_BITS = 8
-READY_LIMIT = 60e-6
-# The sequencer raises ready on the 48th rising edge after en in autotrim mode. The pattern at
-# the pins runs from time zero to well past the judged bits, so a late ready still finds bits.
-PATTERN_EDGES = 72
 CODE_PINS = ["code0", "code1", "code2"]
 # The strobe's corners and the error control set the step at every edge. A 40 ns ceiling between
 # edges gave the same figures as 10 ns (two ss_cold samples, within 0.0001 mV on the gates) in
 # 12% less time.
 MAX_STEP = "40n"
-# The search's votes, counted from the first strobe edge after en: edges 9 to 15 of each slot.
-VOTE_EDGES = [9 + 10 * slot + vote for slot in range(4) for vote in range(7)]
-FIRST_VOTES = VOTE_EDGES[::7]
+# The search's votes, one a trial, counted from the first strobe edge after en.
+VOTE_EDGES = [6 + 4 * slot for slot in range(4)]
 SAVED = ["v(strobe)", "v(en)", "v(ready)", "v(dout)", "v(code0)", "v(code1)", "v(code2)", "v(fine)",
          "v(x1.quarter)", "v(x1.isolate)", "v(x1.xcore.nbias)", "v(x1.xcore.xpreamp.pbleed)",
          "v(inp)", "v(inn)", "v(x1.xcore.xpreamp.gatep)", "v(x1.xcore.xpreamp.gaten)", "i(vanalog)"]

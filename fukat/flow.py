@@ -185,7 +185,7 @@ def power(text):
     if len(totals) != 1:
         raise ReportError(f"power report has {len(totals)} Total rows, expected one")
     internal, switching, leakage, total = (number(value, "power") for value in totals[0].groups())
-    if min(internal, switching, leakage, total) < 0.0:
+    if min(switching, leakage, total) < 0.0:
         raise ReportError("power report has a negative power")
     if abs(internal + switching + leakage - total) > 1e-3 * total + 1e-15:
         raise ReportError("power report's Total is not the sum of its parts")
@@ -206,7 +206,9 @@ def instance_power(lines, total):
             raise ReportError(f"unexpected line among the instances: {line}")
         internal, switching, leakage, power = (number(value, "instance power") for value in match.groups()[:4])
         name = match.group(5)
-        if min(internal, switching, leakage, power) < 0.0:
+        # The kit's Liberty gives some input transitions that leave the output still a negative
+        # internal energy, so only the other parts and the total must be positive.
+        if min(switching, leakage, power) < 0.0:
             raise ReportError(f"instance {name} has a negative power")
         if abs(internal + switching + leakage - power) > 1e-3 * power + 1e-15:
             raise ReportError(f"instance {name}'s total is not the sum of its parts")

@@ -19,10 +19,10 @@ PROBED = {
 BLOCKS = ["reference", "preamp rail", "preamp vdda", "latch"]
 # Edges counted from the first rising strobe edge after en: the search window is the flow's,
 # and the settled window starts four edges after ready, past the quarter's release.
-SEARCH_EDGES = (2, 48)
-SETTLED_EDGES = (52, 60)
-TRIAL_EDGES = (6, 48)
-READY_EDGE = 48
+SEARCH_EDGES = (2, 21)
+SETTLED_EDGES = (25, 33)
+TRIAL_EDGES = (6, 21)
+READY_EDGE = 21
 LAST_EDGE = SETTLED_EDGES[1] + 1
 
 

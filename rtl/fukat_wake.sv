@@ -18,14 +18,6 @@ module fukat_wake (
     output logic       isolate
 );
 
-    // SEARCH TIMING
-    // A slot is one step of the search: three edges of wait after the trial level is applied, then
-    // seven votes. The position in a slot is a five-bit Johnson count, so exactly one bit changes
-    // on every edge of the search and only that bit's flop is clocked, and every decode reads two
-    // bits. The count starts from zero at position 6 of slot 0, so the first slot opens on strobe
-    // edge 6 and its first vote falls on edge 9. Slot 0 takes no votes.
-    localparam logic [2:0] MAJORITY = 3'd4;         // of seven votes
-
     // CLEAR
     // The kit's reset flops clear while en is low, a level. An event-driven simulator clears
     // only on en's falling edge, and en held low from time zero gives none, so in simulation the
@@ -43,45 +35,46 @@ module fukat_wake (
     logic [2:0] bias_wait;  // edges 5 to 7, for the bleed line and its stacks to settle
     logic [6:0] timeline;   // sync_first up to bias_wait, one stage rising on each edge
     logic search;           // autotrim as sampled on edge 2
-    logic [4:0] position;
-    logic past_slot_zero;
-    logic [2:0] ones;       // votes of 1 so far in this slot
+    logic [1:0] position;
+    logic counted;          // position has left 0 once
     logic [3:0] level;      // level index, 2 * code + 1 - fine
     logic finished;
 
     assign {bias_wait, en_lat, en_pre, en_ref, sync_first} = timeline;
 
-    // POSITION DECODE
-    // These change only just after a rising edge, so they are steady through every low half.
-    logic waiting, counting, last_vote, voting, search_over;
-    logic [4:0] position_next;
+    // SEARCH TIMING
+    // A slot is one step of the search: the trial level is applied on a falling strobe edge, and
+    // the decision on the fourth rising edge after it is the step's single vote, the wait that a
+    // trim change needs in manual mode. The position in a slot is a two-bit Johnson count, so one
+    // bit changes on every edge of the search and only that bit's flop is clocked. The count leaves
+    // position 0 on edge 3, so the first vote, on the level applied from edge 2, falls on edge 6,
+    // by when the preamp has settled after en_pre, and the last on edge 18.
+    // The decodes change only just after a rising edge, so they are steady through every low half.
+    logic voting, search_over;
+    logic [1:0] position_next;
 
-    assign position_next = {position[3:0], !position[4]};
-    assign waiting = position[4] && position[1];                    // positions 1 and 2
-    assign counting = past_slot_zero && !(position[2] && position[1]);     // positions 3 to 8
-    assign last_vote = past_slot_zero && position[2] && !position[3];      // position 9
-    assign voting = counting || last_vote;
-    assign search_over = finished && position[4] && position[0];    // position 1
+    assign position_next = {position[0], !position[1]};
+    assign voting = counted && !finished && !position[1] && !position[0];    // position 0
+    assign search_over = finished && position[1] && position[0];            // position 2
 
     // CLOCK GATES
     // Every clock is the strobe through a single OR or NOR gate, or through two for a stage of the
     // timeline, which costs far less than the kit's latch gate. Every enable changes only while
     // the strobe is high, which holds an OR's output high and a NOR's low, so no glitch can pass.
     // A NOR passes the strobe inverted, so the position takes its falling edge, which is the
-    // strobe's rising edge, and the vote counter and the level its rising edge, the strobe's
-    // falling edge. The timeline keeps the strobe upright, so that the ports' budgets have a
-    // register to count from.
+    // strobe's rising edge, and the level its rising edge, the strobe's falling edge. The timeline
+    // keeps the strobe upright, so that the ports' budgets have a register to count from.
     //
     // The timeline stops after the bias wait while the search runs, and resumes for one edge to
     // raise ready. Every clock stops once ready is high, and en low restarts them.
     logic wake_enable, search_enable, start_enable;
-    logic wake_clock, start_clock, vote_clock, level_clock;
-    logic [4:0] position_enable, position_clock;
+    logic wake_clock, start_clock, level_clock;
+    logic [1:0] position_enable, position_clock;
 
     assign wake_enable = !ready && !(search && bias_wait[2] && !search_over);
     assign search_enable = search && !ready;
-    assign position_enable = search_enable ? position ^ position_next : 5'b00000;
-    assign start_enable = search_enable && !past_slot_zero && position[2] && !position[3];
+    assign position_enable = search_enable ? position ^ position_next : 2'b00;
+    assign start_enable = search_enable && !counted;
 
     sky130_fd_sc_hd__or2_1 wake_gate (
         .A (strobe),
@@ -117,7 +110,7 @@ module fukat_wake (
         .X   (ready_clock)
     );
 
-    for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : position_gates
+    for (genvar bit_index = 0; bit_index < 2; bit_index++) begin : position_gates
         sky130_fd_sc_hd__nor2_1 gate (
             .A (strobe),
             .B (!position_enable[bit_index]),
@@ -131,15 +124,9 @@ module fukat_wake (
         .Y (start_clock)
     );
 
-    sky130_fd_sc_hd__nor2_1 vote_gate (
-        .A (strobe),
-        .B (!counting),
-        .Y (vote_clock)
-    );
-
     sky130_fd_sc_hd__nor2_1 level_gate (
         .A (strobe),
-        .B (!last_vote),
+        .B (!voting),
         .Y (level_clock)
     );
 
@@ -173,7 +160,7 @@ module fukat_wake (
     end
 
     // POSITION
-    for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : position_bits
+    for (genvar bit_index = 0; bit_index < 2; bit_index++) begin : position_bits
         always_ff @(negedge position_clock[bit_index] or negedge clear_n) begin
             if (!clear_n)
                 position[bit_index] <= 1'b0;
@@ -184,52 +171,23 @@ module fukat_wake (
 
     always_ff @(negedge start_clock or negedge clear_n) begin
         if (!clear_n)
-            past_slot_zero <= 1'b0;
+            counted <= 1'b0;
         else
-            past_slot_zero <= 1'b1;
-    end
-
-    // VOTE COUNTER
-    // dout is sampled on the falling edge, half a period after the decision that it carries. The
-    // counter takes the first six votes of a slot and is held clear through positions 1 and 2,
-    // which start a period and a half after the level has taken the seventh vote. Each stage above
-    // the first toggles on the falling edge of the one below, so only the first stage sees every
-    // vote.
-    logic vote, vote_clear_n;
-
-    assign vote = dout && voting;
-    assign vote_clear_n = clear_n && !waiting;
-
-    always_ff @(posedge vote_clock or negedge vote_clear_n) begin
-        if (!vote_clear_n)
-            ones[0] <= 1'b0;
-        else
-            ones[0] <= ones[0] ^ vote;
-    end
-
-    always_ff @(negedge ones[0] or negedge vote_clear_n) begin
-        if (!vote_clear_n)
-            ones[1] <= 1'b0;
-        else
-            ones[1] <= !ones[1];
-    end
-
-    always_ff @(negedge ones[1] or negedge vote_clear_n) begin
-        if (!vote_clear_n)
-            ones[2] <= 1'b0;
-        else
-            ones[2] <= !ones[2];
+            counted <= 1'b1;
     end
 
     // LEVEL
     // A successive approximation register with a marker bit below the level: the trial bit is the
     // lowest one set, and it reaches the marker, which is finished, after the fourth step. Slot 1
-    // decides bit 3 of the level, slot 4 bit 0, and the next trial is applied with the seventh
-    // vote.
+    // decides bit 3 of the level, slot 4 bit 0. dout is sampled on the falling edge after the
+    // vote, half a period after the decision that it carries, and the next trial is applied on
+    // the same edge.
+    // dout reaches the level's logic only through the vote window, because after ready it toggles
+    // on every edge.
     logic keep;
     logic [4:0] trial, tested;
 
-    assign keep = {1'b0, ones} + {3'b000, vote} >= {1'b0, MAJORITY};
+    assign keep = dout && voting;
     assign trial = {level, finished};
     assign tested = trial & -trial;
 

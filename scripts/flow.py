@@ -153,7 +153,7 @@ def main():
     print("note: logic activity from a gate-level run of the final netlist inside the model, one autotrim wake at "
           f"1 MHz (tb/fukat_activity_tb.sv), read with read_vcd; {annotated['search']} and {annotated['idle']} pins "
           f"annotated; {POWER_LIBERTY}")
-    print("note: the search window runs from edge 2 to edge 48, the idle one over 20 periods after ready")
+    print("note: the search window runs from edge 2 to edge 21, the idle one over 20 periods after ready")
     for window in WINDOWS:
         print(f"note: logic {window} window {logic_w[window] * 1e6:.4f} uW")
         for name, power_w in largest[window]:
@@ -175,7 +175,7 @@ def main():
     print(f"analog_settled_uw = {search['analog_settled_uw']:.4f}")
     total = search["analog_search_uw"] + search["digital_search_uw"] + logic_w["search"] * 1e6
     print(f"search_total_uw = {total:.4f}")
-    print("note: search_total_uw is an estimate: vdda and vddd averaged over edges 2 to 48 of an autotrim wake on "
+    print("note: search_total_uw is an estimate: vdda and vddd averaged over edges 2 to 21 of an autotrim wake on "
           "transistors at zero mismatch, plus the flow's logic power over the same edges")
 
 

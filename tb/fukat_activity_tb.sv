@@ -7,7 +7,7 @@ module fukat_activity_tb;
     localparam real COMMON_MODE = 0.9;
     localparam real OVERDRIVE_V = 0.010;
     localparam int SEARCH_START_EDGE = 2;
-    localparam int READY_EDGE = 48;
+    localparam int READY_EDGE = 21;
     localparam int IDLE_EDGES = 20;
 
     real inp = COMMON_MODE + 0.5 * OVERDRIVE_V;
@@ -40,7 +40,7 @@ module fukat_activity_tb;
             edges++;
 
     // WINDOW
-    // +window=search dumps from edge 2 to edge 48, +window=idle twenty periods after ready. The
+    // +window=search dumps from edge 2 to edge 21, +window=idle twenty periods after ready. The
     // dump starts and ends half a period after a rising edge, so each window holds whole periods.
     string window, path;
     int first, last;

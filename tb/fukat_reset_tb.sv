@@ -6,7 +6,7 @@ module fukat_reset_tb;
     localparam real PERIOD = 1000.0;        // 1 MHz strobe
     localparam real DROP_AT = 1700.0;       // two rising edges with en high
     localparam real HOLD = 10000.0;
-    localparam real SEARCH = 52000.0;       // past ready of an autotrim wake
+    localparam real SEARCH = 26000.0;       // past ready of an autotrim wake
     localparam real COMMON_MODE = 0.9;
     localparam int OUTPUTS = 12;
 

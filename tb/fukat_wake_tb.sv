@@ -18,12 +18,11 @@ module fukat_wake_tb;
     localparam int CHECKED_EDGES = 6;
 
     // SEARCH
-    localparam int SEARCH_READY_EDGE = 48;
-    localparam int FIRST_VOTE_EDGE = 9;
-    localparam int LAST_VOTE_EDGE = 15;     // of step 0; its falling edge applies the next trial
-    localparam int STEP_EDGES = 10;
+    localparam int SEARCH_READY_EDGE = 21;
+    localparam int FIRST_VOTE_EDGE = 6;
+    localparam int LAST_VOTE_EDGE = 6;      // of step 0; its falling edge applies the next trial
+    localparam int STEP_EDGES = 4;
     localparam int STEPS = 4;
-    localparam int VOTES = 7;
     localparam int LEVELS = 16;
     localparam logic [3:0] START_LEVEL = 4'd8;
     localparam real DOUT_VALID = 20.0;      // ns after a rising edge, for the driven dout
@@ -63,7 +62,7 @@ module fukat_wake_tb;
     wire quarter = dut.sequencer.quarter;
     wire isolate = dut.sequencer.isolate;
     wire wake_clock = dut.sequencer.wake_clock;
-    wire [4:0] position_clock = dut.sequencer.position_clock;
+    wire [1:0] position_clock = dut.sequencer.position_clock;
     wire [7:0] stage_clock = {dut.sequencer.ready_clock, dut.sequencer.stage_clock};
 
     // BARE SEQUENCER
@@ -232,7 +231,7 @@ module fukat_wake_tb;
             wake_pulses++;
 
     // The position's own gates together give the search one clock pulse on every edge.
-    for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : position_pulses
+    for (genvar bit_index = 0; bit_index < 2; bit_index++) begin : position_pulses
         always @(posedge position_clock[bit_index])
             if (en === 1'b1)
                 search_pulses++;
@@ -299,8 +298,8 @@ module fukat_wake_tb;
     endtask
 
     // LEVELS OF THE SEARCH
-    // trials holds the level in force from edge 2, then after each step's seventh vote; the last
-    // is the final level.
+    // trials holds the level in force from edge 2, then after each step's vote; the last is the
+    // final level.
     logic [3:0] trials [0:STEPS];
     logic [3:0] bare_trials [0:STEPS];
     int certain = STEPS;                    // trials known up to this index
@@ -529,8 +528,8 @@ module fukat_wake_tb;
         return found;
     endfunction
 
-    // The same search on the bare sequencer, from the driven vote patterns.
-    logic [6:0] patterns [0:STEPS-1];
+    // The same search on the bare sequencer, from the driven votes.
+    logic votes [0:STEPS-1];
     logic driving = 1'b0;
 
     task automatic plan_votes();
@@ -539,7 +538,7 @@ module fukat_wake_tb;
         for (int step = 0; step < STEPS; step++) begin
             bare_trials[step] = level;
             tested = START_LEVEL >> step;
-            if ($countones(patterns[step]) < 4)
+            if (!votes[step])
                 level = level & ~tested;
             level = level | (tested >> 1);
         end
@@ -547,27 +546,28 @@ module fukat_wake_tb;
     endtask
 
     // Each vote is driven from DOUT_VALID after its rising edge and inverted from DOUT_SPOILED,
-    // so a sequencer that samples anywhere but the falling edge reads the wrong value.
+    // so a sequencer that samples anywhere but the falling edge reads the wrong value. The edges
+    // between votes carry random values, which the search must ignore.
     always @(posedge strobe) begin
-        int step, vote;
+        int step;
         logic value;
         #(DOUT_VALID);
         if (driving) begin
             step = (edges - FIRST_VOTE_EDGE) / STEP_EDGES;
-            vote = (edges - FIRST_VOTE_EDGE) % STEP_EDGES;
-            if (edges >= FIRST_VOTE_EDGE && step < STEPS && vote < VOTES)
-                value = patterns[step][VOTES - 1 - vote];
+            if (edges >= FIRST_VOTE_EDGE && step < STEPS && (edges - FIRST_VOTE_EDGE) % STEP_EDGES == 0)
+                value = votes[step];
             else
                 value = $urandom & 1;
             bare_dout = value;
             #(DOUT_SPOILED - DOUT_VALID);
-            bare_dout = !value;
+            if (driving)
+                bare_dout = !value;
         end
     end
 
     initial begin
-        foreach (patterns[step])
-            patterns[step] = 7'b0;
+        foreach (votes[step])
+            votes[step] = 1'b0;
         plan_votes();
         void'(plan_search(0.0));
     end
@@ -641,12 +641,12 @@ module fukat_wake_tb;
     // CASES
     real phases [0:6] = '{1.0, 137.0, 499.0, 500.0, 501.0, 862.0, 999.0};
     int drop_edges [0:4] = '{1, 3, 5, 8, 10};
-    int search_drops [0:9] = '{2, 3, 9, 12, 15, 16, 33, 45, 47, 48};
+    int search_drops [0:9] = '{2, 3, 5, 6, 7, 10, 14, 18, 20, 21};
     real drop_phases [0:9] = '{300.0, 300.0, 300.0, 600.0, 300.0, 700.0, 300.0, 700.0, 300.0,
         300.0};
-    int search_stops [0:8] = '{3, 9, 12, 15, 16, 25, 45, 46, 47};
+    int search_stops [0:8] = '{3, 5, 6, 7, 10, 13, 18, 19, 20};
     real toggle_phases [0:3] = '{300.0, 700.0, 300.0, 700.0};
-    int toggle_edges [0:3] = '{2, 10, 30, 48};
+    int toggle_edges [0:3] = '{2, 6, 14, 21};
     real low_times [0:1] = '{200.0, 2700.0};
     int stop_edges [0:3] = '{1, 3, 5, 7};
 
@@ -855,26 +855,31 @@ module fukat_wake_tb;
         if (plan_search(QUIET_MARGIN_V))
             miss("the draw for the later cases has a vote at its trip point");
 
-        // VOTE COUNTS AND SAMPLING EDGE
-        begin_case("vote counts");
+        // VOTES AND SAMPLING EDGE
+        begin_case("votes");
         driving = 1'b1;
-        patterns = '{7'b0001111, 7'b1110000, 7'b1010101, 7'b0100110};
+        votes = '{1'b1, 1'b0, 1'b1, 1'b0};
         plan_votes();
-        search_wake("votes 4, 3, 4, 3", 300.0, QUIET_MARGIN_V);
+        search_wake("votes 1, 0, 1, 0", 300.0, QUIET_MARGIN_V);
         if (bare_trials[STEPS] !== 4'd10 || {bare_code, !bare_fine} !== 4'd10)
-            miss($sformatf("votes 4, 3, 4, 3, bare level %0d, expected 10", {bare_code, !bare_fine}));
-        patterns = '{7'b1100100, 7'b0111100, 7'b1000011, 7'b1111000};
+            miss($sformatf("votes 1, 0, 1, 0, bare level %0d, expected 10", {bare_code, !bare_fine}));
+        votes = '{1'b0, 1'b1, 1'b0, 1'b1};
         plan_votes();
-        search_wake("votes 3, 4, 3, 4", 700.0, QUIET_MARGIN_V);
+        search_wake("votes 0, 1, 0, 1", 700.0, QUIET_MARGIN_V);
         if ({bare_code, !bare_fine} !== 4'd5)
-            miss($sformatf("votes 3, 4, 3, 4, bare level %0d, expected 5", {bare_code, !bare_fine}));
-        patterns = '{7'b1111111, 7'b1111111, 7'b1111111, 7'b1111111};
+            miss($sformatf("votes 0, 1, 0, 1, bare level %0d, expected 5", {bare_code, !bare_fine}));
+        votes = '{1'b1, 1'b1, 1'b1, 1'b1};
         plan_votes();
         search_wake("all votes 1", 500.0, QUIET_MARGIN_V);
+        if ({bare_code, !bare_fine} !== 4'd15)
+            miss($sformatf("all votes 1, bare level %0d, expected 15", {bare_code, !bare_fine}));
+        votes = '{1'b0, 1'b0, 1'b0, 1'b0};
+        plan_votes();
+        search_wake("all votes 0", 500.0, QUIET_MARGIN_V);
+        if ({bare_code, !bare_fine} !== 4'd0)
+            miss($sformatf("all votes 0, bare level %0d, expected 0", {bare_code, !bare_fine}));
         driving = 1'b0;
         bare_dout = 1'b0;
-        foreach (patterns[step])
-            patterns[step] = 7'b0;
         plan_votes();
         end_case();
 
@@ -975,9 +980,9 @@ module fukat_wake_tb;
         follow(LAT_EDGE + 5, "search wake");
         expect_pulses("edge 9 of a search wake", 7, 7);
         follow(SEARCH_READY_EDGE - 1, "search wake");
-        expect_pulses("edge 47 of a search wake", 7, 45);
+        expect_pulses("edge 20 of a search wake", 7, 18);
         follow(SEARCH_READY_EDGE + 10, "search wake");
-        expect_pulses("ten edges after ready, search wake", 8, 46);
+        expect_pulses("ten edges after ready, search wake", 8, 19);
         sleep();
         autotrim = 1'b0;
         raise_en(300.0);

@@ -258,10 +258,8 @@ def test_gate_residual_counts_edges_from_en():
         autotrim.gate_residual(TIME, strobe, late, gatep, gaten, VDD, enable, [2, 5])
 
 
-def test_vote_edges_are_seven_a_slot():
-    assert len(autotrim.VOTE_EDGES) == 28
-    assert autotrim.VOTE_EDGES[:7] == list(range(9, 16))
-    assert autotrim.VOTE_EDGES[-1] == 45
+def test_vote_edges_are_one_a_trial_four_edges_apart():
+    assert autotrim.VOTE_EDGES == [6, 10, 14, 18]
 
 
 def test_lines_settled_reads_the_first_decision_after_ready():
@@ -282,7 +280,3 @@ def test_lines_settled_reads_the_first_decision_after_ready():
     with pytest.raises(MeasurementError):
         autotrim.lines_settled(TIME, strobe, {"pbleed": slow}, VDD, EDGES[12], EDGES[13])
 
-
-def test_first_votes_open_each_trial():
-    assert autotrim.FIRST_VOTES == [9, 19, 29, 39]
-    assert all(edge in autotrim.VOTE_EDGES for edge in autotrim.FIRST_VOTES)

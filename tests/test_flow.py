@@ -176,6 +176,20 @@ def test_power_refuses_garbled_instances(old, new):
         flow.power(text.replace(old, new))
 
 
+def test_power_takes_a_negative_internal_part_with_a_positive_total():
+    text = case("power.log").replace(
+        " 9.251450000e-08 2.561720000e-08 4.199345000e-10 1.185516000e-07 tick$_DFF_PN0_",
+        " -1.000000000e-09 0.000000000e+00 4.000000000e-09 3.000000000e-09 tick$_DFF_PN0_").replace(
+        "Total                5.925145e-07 1.156172e-07 7.199345e-10 7.088516e-07",
+        "Total                4.990000e-07 9.000000e-08 4.300000e-09 5.933000e-07")
+    power = flow.power(text)
+    assert power.instances["tick$_DFF_PN0_"] == pytest.approx(3.0e-09)
+    assert power.total_w == pytest.approx(5.933e-07)
+    # a negative total is still refused, in either place
+    with pytest.raises(ReportError):
+        flow.power(text.replace("4.000000000e-09 3.000000000e-09 tick", "0.000000000e+00 -1.000000000e-09 tick"))
+
+
 def test_power_refuses_an_empty_instance_list():
     text = case("power.log")
     start = text.index("## instances\n") + len("## instances\n")
