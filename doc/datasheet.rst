@@ -162,8 +162,8 @@ preamp's gates are cut from the pins and joined, so the TIA may already drive th
 and a quarter-unit steer lowers the offset by q = s/4, so the search ends on the level nearest
 to zero rather than the highest one below it. The search starts at L = 8 (code 4, f = 1) and
 decides the four bits of L from the top. A trial sets the bit under test on a falling strobe
-edge, waits for the fourth rising edge and takes seven decisions. dout is sampled on the falling
-edge after each decision, and the bit is kept when at least four of the seven are 1.
+edge, and the decision on the fourth rising edge after it is the trial's single vote. dout is
+sampled on the falling edge after that decision, and the bit is kept when it is 1.
 
 .. list-table::
    :header-rows: 1
@@ -175,34 +175,40 @@ edge after each decision, and the bit is kept when at least four of the seven ar
      - en synchronised; en_ref rises and autotrim is sampled on edge 2
    * - 3, 4
      - en_pre and en_lat rise; the isolation and the quarter steer are on from edge 2
-   * - 9 to 15
-     - seven votes on bit 3 of L (code2), from the starting level
-   * - 19 to 25, 29 to 35, 39 to 45
-     - seven votes each on bits 2, 1 and 0 of L (code1, code0, then the complement of f); each
-       trial is applied on the falling edge after the previous slot's seventh vote
-   * - after 45
+   * - 6
+     - vote on bit 3 of L (code2), from the starting level
+   * - 10, 14, 18
+     - votes on bits 2, 1 and 0 of L (code1, code0, then the complement of f); each trial is
+       applied on the falling edge after the previous vote
+   * - after 18
      - on the falling edge, the last bit is set and the quarter steer and the isolation turn off
-   * - 48
-     - ready rises, 47 to 48 us after en at 1 MHz, as en rises within the period; both clocks stop
-   * - 49
+   * - 21
+     - ready rises, 20 to 21 us after en at 1 MHz, as en rises within the period; both clocks stop
+   * - 22
      - first valid decision
+
+Autotrim mode misses the specification's 10 us wake. With en 0.3 us before a strobe edge, ready
+comes 20.3 us after en and the first correct decision 21.3 us after it, against 7.3 and 8.3 us
+in manual mode. Three of the four trials switch CAT stacks at their gates, and a decision reads
+the new level only about 3 us after such a change, so the search cannot finish within 10 us.
 
 en falling at any time clears the search and every output. A stopped strobe freezes the search,
 which goes on with the next edges. In manual mode (autotrim low) the sequence and the trim pins
 behave as described above, and ready rises on edge 8.
 
 Noise-free on transistors the held offset lies within ±3 mV, and the search is immune to the
-10 mV wake pattern at the pins. With the input-referred noise the votes can flip near a level, so
+10 mV wake pattern at the pins. With the input-referred noise a vote can flip near a level, so
 the model's study below gives the share of samples within 3 mV.
 
 Power in each mode
 ------------------
 
-Awake after ready the macro draws 4.41 uW at tt in either mode. While the autotrim search runs,
-for the 47 periods from en to ready, it draws 5.01 uW, which misses the specification's 5 uW by
-0.01 uW (an open row, listed in the README). The search costs more than listening because the
-sequencer's search logic is clocked, the domains start up and each trial's code change fires the
-bleed line's clamp.
+Awake after ready the macro draws 4.41 uW at tt in either mode. Averaged from en_ref's edge to
+ready in an autotrim wake (edges 2 to 21) it draws 5.50 uW, which misses the specification's 5 uW
+(an open row, listed in the README). The wake costs more than listening because the domains start
+up, the sequencer's search logic is clocked and each trial's level change kicks the bleed line.
+The domains' start-up charge, about 5 pC, comes with a manual wake as well, and the 19 periods of
+the search spread it less thinly than the 46 of the earlier, slower search (5.01 uW).
 
 .. list-table::
    :header-rows: 1
@@ -213,15 +219,15 @@ bleed line's clamp.
      - Digital supply (buffers)
      - Logic (flow estimate)
      - Total
-   * - Autotrim, while searching (edges 2 to 48)
-     - 4.61 uW
-     - 0.051 uW
-     - 0.346 uW
+   * - Autotrim, while searching (edges 2 to 21)
      - 5.01 uW
+     - 0.124 uW
+     - 0.369 uW
+     - 5.50 uW
    * - Awake after ready, either mode
      - 4.39 uW
      - 0.0001 uW
-     - 0.021 uW
+     - 0.026 uW
      - 4.41 uW
    * - Powered down (en low, strobe stopped), ff_hot
      - 0.97 nA
@@ -242,11 +248,13 @@ and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low)
 column says whether a figure comes from the extracted leaves (every leaf drawn, the wiring between
 them not yet), the schematic or the model. Runs:
 
-* **A**: the whole `signoff run signoff/fukat.toml` of 2026-12-25 on this commit's netlists, as
-  `.ci/run` runs it on a clean clone. It ends SIGNOFF OPEN on the two open rows in the README.
-* **B**: `signoff run` on the six leaf configurations, same run.
+* **A**: the whole `signoff run signoff/fukat.toml` of 2026-12-26 on this commit's netlists, the
+  run that `.ci/run` makes on a clean clone. It ends SIGNOFF OPEN on the four open rows in the
+  README.
+* **B**: `signoff run` on the six leaf configurations of 2026-12-25, whose leaves have not changed
+  since.
 * **D**: `make step-spread`, 100 mismatch samples at tt.
-* **Y**: `make trim-yield` of 2026-12-25 (results in `doc/trim_yield.toml`).
+* **Y**: `make trim-yield` of 2026-12-26 (results in `doc/trim_yield.toml`).
 
 .. list-table::
    :header-rows: 1
@@ -346,7 +354,7 @@ them not yet), the schematic or the model. Runs:
    * - Difference between the isolated gates at the search's votes
      -
      - 0.0001 mV
-     - 0.049 mV
+     - 0.042 mV
      - 10 mV pattern at the pins
      - A
      - extracted
@@ -371,9 +379,16 @@ them not yet), the schematic or the model. Runs:
      -
      - A
      - extracted
-   * - en to ready, autotrim
+   * - en to ready, autotrim (the specification's 10 us is missed)
      -
-     - 47.30 us
+     - 20.30 us
+     -
+     - en 0.3 us before an edge
+     - A
+     - extracted
+   * - en to first correct decision, autotrim (the specification's 10 us is missed)
+     -
+     - 21.30 us
      -
      - en 0.3 us before an edge
      - A
@@ -408,9 +423,9 @@ them not yet), the schematic or the model. Runs:
      - extracted and flow
    * - Macro power while the search runs, estimate
      -
-     - 5.01 uW
+     - 5.50 uW
      -
-     - about 48 us a wake, 1 MHz, tt
+     - edges 2 to 21 of a wake, 1 MHz, tt
      - A
      - extracted and flow
    * - Analog supply current, powered down
@@ -435,9 +450,9 @@ them not yet), the schematic or the model. Runs:
      - Y
      - model
    * - Samples within 3 mV after the host's trim
-     - 69.0%
-     - 80.2%
-     - 90.1%
+     - 62.4%
+     - 78.1%
+     - 88.0%
      - 1000 samples a corner, voted noise
      - Y
      - model
@@ -445,14 +460,14 @@ them not yet), the schematic or the model. Runs:
      - 100%
      - 100%
      - 100%
-     - 1000 samples a corner, voted noise
+     - 1000 samples a corner, noise on each single vote
      - Y
      - model
    * - Worst offset after autotrim
-     - -2.58 mV
-     - -2.16 mV
+     - -2.84 mV
+     - -2.31 mV
      -
-     - 1000 samples a corner, voted noise
+     - 1000 samples a corner, noise on each single vote
      - Y
      - model
 
@@ -483,7 +498,8 @@ real wake sequencer and run in Icarus. It reads:
 * supply current ``I_leak``, plus ``I_ref + I_line`` while en_ref is high, ``I_pre`` while en_pre
   is high and ``I_idle + Q_latch f_strobe`` while en_lat is high;
 * a decision taken before the reference has started, before the preamp has settled after
-  en_pre, or within t_trim of a trim or cal change drives dout unknown.
+  en_pre (counted from en_pre, alongside the reference's start), or within t_trim of a trim or
+  cal change drives dout unknown.
 
 The model bench fits every parameter from block benches at the same corner, on the same
 netlists as the transistors: the preamp with its outputs held (unit step current, cal half
@@ -524,61 +540,61 @@ Parameters fitted by the model bench in run Y, extracted core:
      - tt
      - ff_hot
    * - unit step current (nA)
-     - 15
-     - 17.8
-     - 22.2
+     - 14.8
+     - 17.9
+     - 22.8
    * - cal half current (nA)
-     - 7.48
-     - 8.92
-     - 11.1
+     - 7.39
+     - 8.95
+     - 11.4
    * - quarter current (nA)
-     - 3.74
-     - 4.46
-     - 5.57
-   * - pair transconductance (uS)
+     - 3.7
      - 4.48
-     - 4.88
-     - 5.4
+     - 5.7
+   * - pair transconductance (uS)
+     - 4.45
+     - 4.89
+     - 5.45
    * - preamp gain
-     - 2.39
-     - 2.4
-     - 2.47
+     - 2.38
+     - 2.41
+     - 2.5
    * - latch offset at its inputs (mV)
-     - 0.0342
-     - 0.0439
-     - 0.0244
+     - 0.0537
+     - 0.083
+     - 0.083
    * - regeneration time constant (ns)
-     - 0.537
-     - 0.339
-     - 0.194
+     - 0.523
+     - 0.313
+     - 0.18
    * - fixed delay (ns)
-     - 2.99
-     - 1.96
-     - 1.48
+     - 3.11
+     - 2.07
+     - 1.53
    * - reference current (nA)
-     - 659
-     - 774
-     - 987
+     - 647
+     - 777
+     - 1.02e+03
    * - bleed line current (nA)
-     - 196
-     - 234
-     - 293
+     - 193
+     - 235
+     - 301
    * - preamp current (nA)
-     - 1.17e+03
-     - 1.39e+03
-     - 1.76e+03
+     - 1.04e+03
+     - 1.26e+03
+     - 1.64e+03
    * - latch charge a strobe period (fC)
-     - 102
-     - 130
-     - 159
+     - 84.8
+     - 136
+     - 154
    * - reference start to 2%, preamp off (us)
-     - 1.58
-     - 1.31
-     - 1.01
+     - 2.06
+     - 2.27
+     - 1.41
    * - preamp settling after en_pre (us)
-     - 2.57
-     - 2.37
-     - 2.28
+     - 2.55
+     - 2.34
+     - 2.31
    * - settling after a trim or cal change (us)
      - 3.4
      - 2.4
@@ -600,13 +616,11 @@ Sequencer implementation
 
 The sequencer goes through the kit's stock OpenROAD flow on sky130hd in `make flow`, timed at the
 slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate. In run A
-it routes with 0 violations, and its worst slack is 0.47 ns at the slow corner
-and 0.12 ns at the fast corner. Its self-checking bench around the model and
-its reset test pass in Icarus (0 failures, 0 unknown outputs after reset). The sequencer holds
-23 flops and 17 clock gates on a 60 by 60 um die, with no clock tree. Every clock is the strobe
-through one OR or NOR gate, and each stage of the timeline has a second gate of its own, which
-passes only the edge on which that stage rises. The flow's power estimate, with the activity of a
-gate-level autotrim wake at 1 MHz, is 0.346 uW over edges 2 to 48 and 0.021 uW after ready, when
-every gated clock is stopped (the flow bench of `signoff sim` at tt on the search-logic branch at
-a2f8bff, 2026-12-25, which routed with 0 violations and a worst slack of 0.60 ns slow and 0.15 ns
-fast; run A gave 1.54 and 0.24 uW for the earlier logic).
+it routes with 0 violations, and its worst slack is 0.59 ns at the slow corner and 0.15 ns at the
+fast corner. Its self-checking bench around the model and its reset test pass in Icarus (0
+failures, 0 unknown outputs after reset). The sequencer holds 17 flops and 13 clock gates on a 60
+by 60 um die, with no clock tree. Every clock is the strobe through one OR or NOR gate, and each
+stage of the timeline has a second gate of its own, which passes only the edge on which that
+stage rises. The flow's power estimate, with the activity of a gate-level autotrim wake at 1 MHz,
+is 0.369 uW over edges 2 to 21 and 0.026 uW after ready, when every gated clock is stopped (run
+A).

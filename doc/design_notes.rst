@@ -810,8 +810,108 @@ search_total_power adds the three.
   0.1 mV. The tie between gatep and gaten is now w=4 (it was w=1). The same draw then reads at most
   0.0475 mV at every vote, and at most 0.22 mV over every isolated edge (0.68 mV before). The tie is
   off after the search, and the isolate bench reads 0.0036 mV of residual at ss_cold and 0.021 nA
-  of leakage at ff_hot with it. The bench prints the first vote's figure (gate_first_vote_mv)
-  beside the row's.
+  of leakage at ff_hot with it. The bench printed the first vote's figure (gate_first_vote_mv)
+  beside the row's until each trial took a single vote, which the row now reads.
+
+Wake time in autotrim mode
+--------------------------
+
+The specification's wake row (10 us from en to ready and to the first correct decision) binds
+autotrim mode as well. The search ran after the bias wait in four slots of three waiting edges and
+seven votes, so ready rose on the 48th edge after en: 47.30 us, with the first correct decision at
+48.30 us, at every corner (autotrim bench, two samples a corner, 2026-12-26).
+
+* **Settling after a trial's level change.** A scratch deck of the core with the extracted leaves
+  (zero mismatch, the enables on the sequencer's edges, zero input, isolation and quarter on)
+  stepped the level as the search does, on falling strobe edges, through 4 to 2, 2 to 3, 3 to 1,
+  1 to 0 with fine low, 4 to 6, 6 to 7, a fine change and the end of the search, and read the
+  preamp output just before each rising edge, referred to the input. The worst distance from
+  settled over these changes and the three corners was:
+
+  ============================  ======  ======  ======  ======  ======  ======
+  rising edge after the change    1       2       3       4       5       6
+  ============================  ======  ======  ======  ======  ======  ======
+  time after the change (us)     0.5     1.5     2.5     3.5     4.5     5.5
+  worst, input-referred (mV)     28      137     133     33      1.4     0.13
+  ============================  ======  ======  ======  ======  ======  ======
+
+  Every change kicks pbleed: a code change by 80 to 555 mV, as the switched gates bring their
+  charge from vdda, and a fine or quarter change by 57 to 71 mV through the steering drivers,
+  which swing down to pbleed. The line returns through the followers with a time constant of
+  about 0.67 us, read from the smooth decays between edges, and where the clamp overshoots,
+  the bleeds outrun the tail and both outputs rise to about 1.6 V, then slew back on the diodes'
+  tens of nA. The largest figures come from changes into codes 0 to 2, where the outp diode
+  carries least; there the output sits far from balance at zero input while the gain still moves,
+  so the figure overstates the threshold's own error. A single unit stack switched on an ideal
+  gate line carried nothing for the first microsecond and came within 3% of its current after
+  2.5 us, because its 48 um channel forms at its own 16 nA (scratch deck at tt). After en the
+  preamp output lies 10 to 53 mV off on edge 5 and within 0.05 mV on edge 6.
+* **Why 10 us is out of reach.** Sixteen levels need four decisions, and three of the four trials
+  switch CAT stacks at their gates, as the specification's CAT asks, and the fourth moves the
+  steered half unit. With the first vote on edge 6 and about three microseconds after each
+  gate-switched change, ready cannot come before about edge 18 even with one vote a trial. The
+  line's time constant follows the followers' current in weak inversion, so a fivefold faster line
+  would take about 1.1 uA more, 2 uW at 1.8 V (an estimate), which the 5 uW budget does not hold,
+  and the stacks' own channel transit would remain.
+* **First attempt: a vote on the first edge after each change.** A scratch sequencer with the
+  votes on edges 6 to 9 and ready on edge 9 met the time (ready 8.30 us, first correct decision
+  9.30 us where the search was right), but the search ended on codes 1 to 7: offsets from −18.3
+  to 21.1 mV (26 of 60 samples outside 3 mV), 30 samples with pattern bits wrong after ready,
+  the isolated gates up to 0.52 mV apart and pbleed 6 to 71 mV off at the first decision
+  (autotrim bench, 20 samples at each corner, 2026-12-26).
+* **Second attempt: a vote on the fourth edge (kept).** One vote a trial on the fourth rising
+  edge after its level change, the first on edge 6, so the votes fall on edges 6, 10, 14 and 18
+  and ready on edge 21: 20.30 us, first correct decision 21.30 us. The held offsets span −1.99 to
+  1.76 mV, the range that seven votes gave in the last whole run, the gates lie within 0.043 mV at
+  the votes and the lines within 0.58 mV at the first decision (same bench and samples). The
+  sequencer keeps this timing.
+* **Third attempt: a vote on the third edge.** Votes on edges 6, 9, 12 and 15 and ready on edge 18
+  (17.30 us, first correct decision 18.30 us) picked the same levels, but the isolated gates lay
+  up to 0.176 mV apart at the votes at ss_cold (12 of 20 samples over autotrim_gate_residual's
+  0.1 mV), still settling through the tie after the code change (same bench and samples).
+* **One vote instead of seven.** The transistor benches are noise-free. With the input-referred
+  noise estimate of 0.23 to 0.24 mV rms a single vote within about 0.7 mV of its trip point can go
+  either way, against about 0.3 mV for seven votes. The model's study with that noise on every
+  decision (make trim-yield, 2026-12-26) still puts all of its thousand samples a corner within
+  3 mV, worst −2.84 mV at ff_hot, against −2.58 mV with seven votes in the study of 2026-12-25,
+  which also drew its offsets from a wider spread.
+* **Changes into the low codes.** A vote on the fourth edge after a change into code 0, 1 or 2 at
+  ss_cold sees the largest figures of the table above. Such an error matters only where the level
+  under test lies near the part's own trip point, which for a level at code 2 or below means an
+  offset more than about 13 mV from zero at ss_cold, over five times the untrimmed spread of
+  2.4 mV. No sample of the transistor run comes near it, and those decisions were not bisected.
+* **Logic with one vote.** The vote counter, its ripple clocks and the SDC's hold cut are gone, and
+  the position is a two-bit Johnson count: 17 flops and 13 clock gates. dout first fed the level's
+  next-state gates directly, and as it toggles on every edge after ready the logic drew 0.063 uW
+  there; it now passes through the vote window, and the logic draws 0.026 uW after ready and
+  0.369 uW over edges 2 to 21 (flow bench at tt, 2026-12-26). That gate, a nand4 with dout on one
+  input and its output held, drew a negative internal power in the kit's Liberty, which the flow's
+  power read refused as a broken report; it now takes a negative internal part when the
+  instance's total is positive.
+* **Model's first vote unknown.** The first trim-yield study on the new search ended every tt
+  and ss_cold sample with code and fine unknown. The model counted the preamp's settling from the
+  moment the reference had started, so at tt it found the preamp settled 4.6 us after en_ref
+  (2.27 us for the reference and 2.35 us for the preamp, both fitted from the model bench's wake,
+  where en_pre follows en_ref by 6 us) and at ss_cold also 4.6 us, while the first vote falls
+  4.0 us after en_ref and the transistors' preamp output is within 0.05 mV there at every corner.
+  The model now counts the preamp's settling from en_pre alongside the reference's start: 3.35 and
+  3.55 us after en_ref at tt and ss_cold, which still leaves edge 5 (3.0 us, 27 and 53 mV off on
+  transistors) unknown.
+* **Power over the shorter search.** search_total_power averages the supplies from edge 2 to ready,
+  now 19 us instead of 46. The domains' start-up charge, about 5 pC, which a manual wake pays as
+  well, and the five level changes (0.30 pC each) weigh on fewer edges: the analog supply averages
+  5.005 uW against 4.614 uW over edges 2 to 48, and the row reads 5.498 uW (flow bench at tt,
+  2026-12-26).
+* **Waveforms of the new wake.** In the autotrim run's ss_cold sample 8 the code follows the trim
+  pins' code 3 until edge 2, then 4, 6, 5 and 4 with fine low for the last trial and high after
+  it. The changes to 6 and to 5 lift pbleed by 166 and 306 mV, and the clamp pulls it 173 and
+  194 mV below its level before the followers return it, within 2.5 mV by the second edge. The
+  last trial's change (code0 off, fine low) and the end of the search (fine high, quarter and
+  isolation off) lift it by 162 and 132 mV with no undershoot, and it decays over about three
+  microseconds (5.8 and 2.6 mV on the third edge), which is why the bias lines lie 0.58 mV off at
+  the first decision after ready at ss_cold, as they did with seven votes. While isolated the gates
+  follow inp with the pattern; they part by 20 mV on en_pre's edge and by 2.5 mV on the last
+  trial's change, and lie within 0.043 mV of each other at every vote of the run.
 
 Every leaf drawn
 ----------------

@@ -374,8 +374,8 @@ findings held. A held-out run of the autotrim bench at the same review gave a si
      - On a second fixed-seed draw one ss_cold sample read 0.128 mV between the isolated gates at
        the first vote after a trial's code change, against 0.1 mV.
      - medium
-     - The tie between the gates is w=4 instead of w=1. The bench prints the largest
-       difference at each trial's first vote beside the row's figure.
+     - The tie between the gates is w=4 instead of w=1. With one vote a trial, the row reads
+       each trial's first vote.
      - autotrim_gate_residual at every corner; the same draw rerun (Design notes, Power while
        searching)
      - yes
@@ -386,3 +386,10 @@ findings held. A held-out run of the autotrim bench at the same review gave a si
      - The pin tables, datasheet and netlist state each limit.
      - documents only
      - yes
+   * - H3
+     - Autotrim: ready 47.3 us after en, against 10 us.
+     - high
+     - One vote per trial, on the fourth edge: 20.3 us. Gate-switched CAT changes settle in about
+       3 us, so 10 us is out of reach.
+     - wake rows in autotrim mode
+     - no (pending)

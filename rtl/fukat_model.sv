@@ -127,12 +127,16 @@ module fukat_model #(
     always @(en_pre) pre_on_at = (en_pre === 1'b1) ? $realtime : NEVER;
     always @(code or fine or quarter) trim_changed_at = $realtime;
 
+    // The preamp settles while the reference starts. Counted one after the other, the two times
+    // put the first settled decision of a wake after edge 6 at tt and ss_cold, where the macro on
+    // transistors already decides within 0.05 mV of its settled output.
     function automatic logic settled();
         real reference_up, preamp_up;
         reference_up = ref_on_at + REF_START_S * NS;
-        preamp_up = ((pre_on_at > reference_up) ? pre_on_at : reference_up) + PRE_SETTLE_S * NS;
+        preamp_up = pre_on_at + PRE_SETTLE_S * NS;
         return en_ref === 1'b1 && en_pre === 1'b1 && (^{code, fine, quarter, isolate}) !== 1'bx
-            && $realtime >= preamp_up && $realtime >= trim_changed_at + TRIM_SETTLE_S * NS;
+            && $realtime >= reference_up && $realtime >= preamp_up
+            && $realtime >= trim_changed_at + TRIM_SETTLE_S * NS;
     endfunction
 
     // DECISIONS

@@ -134,7 +134,8 @@ def main():
              f"{arguments.units} samples on the schematic; offset spread, noise estimate and the "
              "transistor figures beside them (20 samples a corner) from the last whole sign-off run. Both the host's "
              "three-step search with cal (manual) and the macro's own four-step search (autotrim) run on the same "
-             "draws' statistics with the voted noise."]
+             "draws' statistics, with the noise drawn for every decision: seven votes a bit in the host's search, "
+             "one in the macro's."]
     for number, corner in enumerate(CORNERS):
         parameters = model_parameters(corner)
         work = {f"{corner}_{seed}": (jobs.prepare(BUILD / "units" / f"{corner}_{seed}", corner, texts, seed), ())

@@ -11,7 +11,8 @@ nbias and a clamp, so that the reference's loop never carries them and a trim ch
 within four strobe periods. The reference's core is cascoded, so its current, and with it the
 CAT step, follows temperature but not the supply. In autotrim mode the macro runs the offset search
 itself at each wake, with the half step as a fourth bit, and holds its offset within 3 mV
-noise-free on transistors while the far end's pattern may already be at the pins.
+noise-free on transistors while the far end's pattern may already be at the pins. Its wake then
+takes 20.3 us to ready, which misses the specification's 10 us.
 
 A real-number SystemVerilog model of the macro, built around the real wake sequencer and fitted
 from block benches at each corner, agrees with the extracted core on the offset at every code,
@@ -49,7 +50,7 @@ datasheet is `doc/datasheet.rst`.
 | cal | input | search aid: while high, half a CAT unit of bleed moves from the outn side to the outp side, which lowers the offset by half a step at the same total bleed; low in normal use; the same wait of N = 4 edges after a change |
 | dout | output | 1 when inp − inn exceeds the offset, valid within 20 ns of the strobe's rising edge; low in power-down |
 | ready | output | decisions are valid from the next rising strobe edge |
-| autotrim | input | 1 selects the on-chip offset search at each wake; sampled on the second rising strobe edge after en rises and ignored until en falls; must be held steady from en's rise to that edge, because it is not synchronised |
+| autotrim | input | 1 selects the on-chip offset search at each wake; sampled on the second rising strobe edge after en rises and ignored until en falls; must be held steady from en's rise to that edge, because it is not synchronised; the wake then takes 20.3 us to ready and 21.3 us to the first correct decision, which misses the specification's 10 us |
 | code0, code1, code2 | output | the CAT code in force (the search's result with autotrim high, the trim pins otherwise), code2 the most significant bit; low in power-down |
 | fine | output | the half-step bit in force (the search's fourth bit with autotrim high, cal otherwise); 1 lowers the offset by half a step; low in power-down |
 
@@ -77,14 +78,22 @@ sees no difference whatever the TIA drives, and a quarter-unit steer lowers the 
 quarter step, so the search rounds to the nearest level instead of truncating.
 
 The search starts at code 4 with fine high and decides the four bits from the top. Each trial
-level is applied on a falling strobe edge, and the seven decisions on the fourth to tenth rising
-edges after it vote on the bit, which is kept when most of them are 1. After the last vote the
-quarter steer and the isolation turn off, ready rises on the 48th rising strobe edge after en and
-the first decision is taken on the 49th. The code and the fine bit hold until en falls, and the
-code and fine pins show them, so a host can read the result and apply it later in manual mode.
-Every register of the sequencer is clocked by the strobe through a gate of its own that passes
-only the edges on which it may change, and every gated clock stops once ready is high in both
-modes. The datasheet gives the edge table.
+level is applied on a falling strobe edge, and the decision on the fourth rising edge after it is
+the trial's single vote: the bit is kept when it is 1. The starting level is in force from edge 2
+and its vote falls on edge 6, by when the preamp has settled after en_pre, so the votes fall on
+edges 6, 10, 14 and 18. After the last vote the quarter steer and the isolation turn off, ready
+rises on the 21st rising strobe edge after en and the first decision is taken on the 22nd.
+
+With en 0.3 us before a strobe edge, ready comes 20.3 us after en and the first correct decision
+21.3 us after it, so autotrim mode misses the specification's 10 us wake, which manual mode meets.
+Three of the four trials switch CAT stacks at their gates, and such a change needs about 3 us
+before a decision reads the new level, so no single-comparator search over the three bits fits in
+10 us (Design notes, Wake time in autotrim mode).
+
+The code and the fine bit hold until en falls, and the code and fine pins show them, so a host can
+read the result and apply it later in manual mode. Every register of the sequencer is clocked by
+the strobe through a gate of its own that passes only the edges on which it may change, and every
+gated clock stops once ready is high in both modes. The datasheet gives the edge table.
 
 ## Results
 
@@ -92,15 +101,16 @@ Every block is on transistors, and every leaf (reference, headers, preamp with i
 StrongARM latch, SR latch and buffers) is drawn and simulated from its layout with extracted
 capacitance. The wiring between the leaves is not drawn yet and carries no estimate.
 
-Runs behind the figures, all on this commit's netlists, 2026-12-25: **A** is the whole `signoff
-run signoff/fukat.toml` (tt, ss_cold, ff_hot, every leaf extracted) as `.ci/run` runs it on a
+Runs behind the figures: **A** is the whole `signoff run signoff/fukat.toml` (tt, ss_cold, ff_hot,
+every leaf extracted) on this commit's netlists, 2026-12-26, the run that `.ci/run` makes on a
 clean clone, **B** is `signoff run` on the six leaf configurations (`signoff/fukat_bias.toml`,
 `fukat_header.toml`, `fukat_preamp.toml`, `fukat_latch.toml`, `fukat_srlatch.toml`,
-`fukat_buffer.toml`), **C** is `make cdi`, **D** is `make step-spread`, **E** is `make crossings`
-and **Y** is `make trim-yield`. C, D, E and Y are earlier runs on the schematic and were not
-repeated on this commit. Every run of B ends SIGNOFF PASS, and A ends SIGNOFF OPEN with the two
-open rows below. The datasheet (`doc/datasheet.rst`) gives the same figures as minimum, typical
-and maximum, with its curves.
+`fukat_buffer.toml`) of 2026-12-25, whose leaves have not changed since, **C** is `make cdi`, **D**
+is `make step-spread`, **E** is `make crossings` and **Y** is `make trim-yield` of 2026-12-26 on
+this commit. C, D and E are earlier runs on the schematic and were not repeated on this commit.
+Every run of B ends SIGNOFF PASS, and A ends SIGNOFF OPEN with the four open rows below. The
+datasheet (`doc/datasheet.rst`) gives the same figures as minimum, typical and maximum, with its
+curves.
 
 | figure | limit | tt | worst of ss_cold, ff_hot | run | met |
 |---|---|---|---|---|---|
@@ -124,7 +134,7 @@ and maximum, with its curves.
 | preamp output off settled on the fourth edge after a change of 4 to 3, 3 to 4 or cal, input-referred | ≤ 0.5 mV | 0.055 mV | 0.16 mV (ss_cold) | A | yes |
 | active power, analog supply, 1 MHz | ≤ 5 uW | 4.39 uW | tt only | A | yes |
 | macro after ready, analog supply, the buffers' digital supply and the logic's flow estimate, 1 MHz | ≤ 5 uW | 4.41 uW (estimate) | tt only | A | yes |
-| macro while the autotrim search runs, edges 2 to 48, analog and digital supplies of a transistor wake and the logic's flow estimate | ≤ 5 uW | 5.01 uW for about 47 us (estimate) | tt only | A | no |
+| macro while the autotrim search runs, edges 2 to 21 (en_ref's edge to ready), analog and digital supplies of a transistor wake and the logic's flow estimate | ≤ 5 uW | 5.50 uW for about 19 us (estimate) | tt only | A | no |
 | power-down current | ≤ 100 nA | | 0.97 nA (ff_hot) | A | yes |
 | power-down current of the digital supply, whole macro (project row, the same limit) | ≤ 100 nA | | 0.12 nA (ff_hot) | A | yes |
 | reference start-up to 2% | ≤ 2 us | 1.51 us | 1.71 us (ss_cold) | A | yes |
@@ -137,9 +147,11 @@ and maximum, with its curves.
 | input-referred noise, estimate (preamp .noise, latch noise over its integration time referred through the preamp gain) | ≤ 1 mV rms (stretch) | 0.23 mV | 0.24 mV (ss_cold) | A | yes |
 | autotrim: offset at the held code and fine bit, 20 samples at each corner, noise-free | ±3 mV | −1.68 to 1.45 mV | −1.99 to 1.76 mV | A | yes |
 | autotrim: wake pattern bits correct after ready, same run | 8 of 8 | 8 | 8 | A | yes |
-| autotrim: en to ready, same run | ≤ 60 us | 47.30 us | 47.30 us | A | yes |
-| autotrim: difference between the isolated gates at the votes, 10 mV pattern at the pins | ≤ 0.1 mV | 0.0001 mV | 0.049 mV (ss_cold) | A | yes |
-| autotrim: bias lines at the first decision after ready | ≤ 1 mV | 0.26 mV | 0.56 mV (ss_cold) | A | yes |
+| autotrim: en to ready, same run (the specification's wake row) | ≤ 10 us | 20.30 us | 20.30 us | A | no |
+| autotrim: en to the first correct decision, same run (the specification's wake row) | ≤ 10 us | 21.30 us | 21.30 us | A | no |
+| autotrim: en to ready, held to the search's own 21 edges (project row) | ≤ 21 us | 20.30 us | 20.30 us | A | yes |
+| autotrim: difference between the isolated gates at the votes, 10 mV pattern at the pins | ≤ 0.1 mV | 0.0001 mV | 0.042 mV (ss_cold) | A | yes |
+| autotrim: bias lines at the first decision after ready | ≤ 1 mV | 0.26 mV | 0.58 mV (ss_cold) | A | yes |
 | isolation: difference between the gates, 10 mV toggling at the pins, running core | ≤ 0.1 mV | 0.0001 mV | 0.0034 mV (ss_cold) | A | yes |
 | isolation: leakage into a pin with the search idle | ≤ 1 nA | | 0.021 nA (ff_hot) | A | yes |
 | preamp alone: gain at code 4, extracted | 2 to 3 | 2.41 | 2.32 (ss_cold), 2.66 (ff_hot) | B | yes |
@@ -155,14 +167,14 @@ and maximum, with its curves.
 | model against transistors, delay at 2, 10 and 50 mV | ≤ 20% | 6.6% | tt only | A | yes |
 | model against transistors, supply current in each state | ≤ 10%, off ≤ 5 nA | 0.14%, off 0.0005 nA | tt only | A | yes |
 | host's search in the model, samples within 5 mV, 1000 a corner, voted noise | printed | 100% | 100% | Y | printed |
-| host's search in the model, samples within 3 mV | printed | 80.2% | 90.1% (ss_cold), 69.0% (ff_hot) | Y | printed |
-| host's search in the model, worst trimmed offset | printed | 4.05 mV | 3.65 mV (ss_cold), −4.48 mV (ff_hot) | Y | printed |
-| autotrim in the model, samples within 3 mV, 1000 a corner, voted noise | printed | 100% | 100% | Y | printed |
-| autotrim in the model, worst offset | printed | −2.16 mV | −2.07 mV (ss_cold), −2.58 mV (ff_hot) | Y | printed |
+| host's search in the model, samples within 3 mV | printed | 78.1% | 88.0% (ss_cold), 62.4% (ff_hot) | Y | printed |
+| host's search in the model, worst trimmed offset | printed | −4.08 mV | 3.62 mV (ss_cold), −4.52 mV (ff_hot) | Y | printed |
+| autotrim in the model, samples within 3 mV, 1000 a corner, noise on its single votes | printed | 100% | 100% | Y | printed |
+| autotrim in the model, worst offset | printed | −2.31 mV | −2.20 mV (ss_cold), −2.84 mV (ff_hot) | Y | printed |
 | sequencer bench failures, Icarus | 0 | 0 | no corners | A | yes |
 | outputs unknown after reset, Icarus | 0 | 0 | no corners | A | yes |
 | sequencer through the stock OpenROAD flow: violations | 0 | 0 | no corners | A | yes |
-| worst slack with 5% derate, slow and fast Liberty | ≥ 0 ns | slow 0.60 ns, fast 0.15 ns | no corners | A | yes |
+| worst slack with 5% derate, slow and fast Liberty | ≥ 0 ns | slow 0.59 ns, fast 0.15 ns | no corners | A | yes |
 
 Run E's figures, at five crossings of the supply, temperature and resistor ranges, are in the
 design notes under Crossings.
@@ -180,8 +192,8 @@ perturbed, because a 5% narrower minimum device has no model. The table is in
 
 Each planted fault is caught in run A or B. cat_weights_swapped (the CAT's two- and four-unit
 stacks exchanged in the netlist and the layout alike, so LVS passes) moves model_offset,
-ready_early (ready's gate and data read en_pre) gives 61750 sequencer bench failures and
-vote_inverted (a bit kept on a minority of zeros) 17789. startup_gate (the start-up device's
+ready_early (ready's gate and data read en_pre) gives 27028 sequencer bench failures and
+vote_inverted (a bit kept when its vote is 0) 8596. startup_gate (the start-up device's
 gate on en_ref, netlist and layout alike) takes the active power to about 80 uW, because the
 reference then settles far outside the bias bench's current band and the start-up rows give no
 time. buffer_short_channel (the buffers back at l=0.15, netlist and layout alike) takes the
@@ -191,16 +203,21 @@ Rows still open, with the figure reached, are listed in `signoff/pending`, which
 has its attempts or its cause recorded in the design notes:
 
 * the stretch figure for the trimmed offset (within 3 mV) with the host's three-step search:
-  14 of 60 trim-bench samples outside (run A), and 19.8%, 9.9% and 31.0% of the model's samples
+  14 of 60 trim-bench samples outside (run A), and 21.9%, 12.0% and 37.6% of the model's samples
   outside at tt, ss_cold and ff_hot (run Y); three bits cannot reach it with the span that
   ss_cold needs (Design notes, Preamp and CAT). Autotrim reaches it: −1.99 to 1.76 mV on
-  transistors noise-free (run A) and every model sample within 3 mV with the voted noise (run Y);
+  transistors noise-free (run A) and every model sample within 3 mV with noise on its votes (run Y);
 * the code 3 to 4 step spread, 0.97 mV at 3 sigma against the 0.9 mV budget since the faster
   start-up (run D, Design notes, Reference);
-* the macro's power while the autotrim search runs (row search_total_power), 5.01 uW
-  against 5 uW at tt (run A): the logic is down from 1.54 to 0.346 uW, but five attempts on
-  the analog supply's standing current each broke another row (Design notes, Power while
-  searching);
+* the specification's wake rows in autotrim mode (wake_ready_autotrim and
+  wake_first_decision_autotrim): ready 20.30 us and the first correct decision 21.30 us after en
+  against 10 us, at every corner (run A). Three attempts and the analysis that puts 10 us out of
+  reach with a gate-switched CAT are in the design notes (Wake time in autotrim mode);
+* the macro's power while the autotrim search runs (row search_total_power), 5.50 uW
+  against 5 uW at tt over edges 2 to 21 (run A): the shorter search spreads the domains' start-up
+  charge over 19 us instead of 46 (5.01 uW over edges 2 to 48 before). The logic is down from
+  1.54 to 0.369 uW, but five attempts on the analog supply's standing current each broke another
+  row (Design notes, Power while searching, and Wake time in autotrim mode);
 * the reference's start-up on mismatch samples (row bias_startup_mismatch): one draw of the
   extracted reference settles 21.5% above UT·ln4/R at tt and ss_cold, outside the bias bench's
   20% band, so the bench gives it no start-up time (run A, Design notes, Reference);
