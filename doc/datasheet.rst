@@ -207,8 +207,8 @@ Awake after ready the macro draws 4.41 uW at tt in either mode. Averaged from en
 ready in an autotrim wake (edges 2 to 21) it draws 5.50 uW, which misses the specification's 5 uW
 (an open row, listed in the README). The wake costs more than listening because the domains start
 up, the sequencer's search logic is clocked and each trial's level change kicks the bleed line.
-The domains' start-up charge, about 5 pC, comes with a manual wake as well, and the 19 periods of
-the search spread it less thinly than the 46 of the earlier, slower search (5.01 uW).
+The domains' start-up charge, about 5 pC, comes with a manual wake as well, and over the 19
+periods of the search it adds about 0.5 uW.
 
 .. list-table::
    :header-rows: 1

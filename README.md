@@ -214,10 +214,10 @@ has its attempts or its cause recorded in the design notes:
   against 10 us, at every corner (run A). Three attempts and the analysis that puts 10 us out of
   reach with a gate-switched CAT are in the design notes (Wake time in autotrim mode);
 * the macro's power while the autotrim search runs (row search_total_power), 5.50 uW
-  against 5 uW at tt over edges 2 to 21 (run A): the shorter search spreads the domains' start-up
-  charge over 19 us instead of 46 (5.01 uW over edges 2 to 48 before). The logic is down from
-  1.54 to 0.369 uW, but five attempts on the analog supply's standing current each broke another
-  row (Design notes, Power while searching, and Wake time in autotrim mode);
+  against 5 uW at tt over edges 2 to 21 (run A): the domains' start-up charge, about 5 pC, which
+  a manual wake pays too, adds about 0.5 uW over the search's 19 us. The logic is down from 1.54
+  to 0.369 uW, but five attempts on the analog supply's standing current each broke another row
+  (Design notes, Power while searching, and Wake time in autotrim mode);
 * the reference's start-up on mismatch samples (row bias_startup_mismatch): one draw of the
   extracted reference settles 21.5% above UT·ln4/R at tt and ss_cold, outside the bias bench's
   20% band, so the bench gives it no start-up time (run A, Design notes, Reference);
