@@ -114,13 +114,14 @@ Operating conditions
 Wake
 ----
 
-While en is low every domain is off, dout is low and the sequencer is cleared. en must be held
-low until vdda and vddd are within range, because the sequencer has no power-on reset and the
-reference starts when en_ref rises. en is synchronised by two flops on the strobe. After en rises, the sequencer asserts en_ref on the
-second rising strobe edge, en_pre on the third, en_lat on the fourth and ready on the eighth, so
-the first valid decision is taken on the ninth edge. The four edges between en_lat and ready let
-the bleed stacks form their channels. Dropping en clears every output at once, and the sequence
-restarts from the next rise of en. A stopped strobe holds the sequence where it is.
+While en is low every domain is off, dout is low and the sequencer is cleared. en must be held low
+until vdda and vddd are within range, because the sequencer has no power-on reset and the reference
+starts when en_ref rises. en is synchronised by two flops on the strobe. After en rises, the
+sequencer asserts en_ref on the second rising strobe edge, en_pre on the third, en_lat on the
+fourth and ready on the eighth, so the first valid decision is taken on the ninth edge. The four
+edges between en_lat and ready let the bleed stacks form their channels. Dropping en clears every
+output at once, and the sequence restarts from the next rise of en. A stopped strobe holds the
+sequence where it is.
 
 .. image:: datasheet_wake.png
    :width: 80%

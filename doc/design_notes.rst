@@ -905,7 +905,7 @@ seven votes, so ready rose on the 48th edge after en: 47.30 us, with the first c
 * **Waveforms of the new wake.** In the autotrim run's ss_cold sample 8 the code follows the trim
   pins' code 3 until edge 2, then 4, 6, 5 and 4 with fine low for the last trial and high after
   it. The changes to 6 and to 5 lift pbleed by 166 and 306 mV, and the clamp pulls it 173 and
-  194 mV below its level before the followers return it, within 2.5 mV by the second edge. The
+  194 mV below its level before the followers return it, within 5 mV by the second edge. The
   last trial's change (code0 off, fine low) and the end of the search (fine high, quarter and
   isolation off) lift it by 162 and 132 mV with no undershoot, and it decays over about three
   microseconds (5.8 and 2.6 mV on the third edge), which is why the bias lines lie 0.58 mV off at
