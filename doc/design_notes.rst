@@ -888,6 +888,10 @@ seven votes, so ready rose on the 48th edge after en: 47.30 us, with the first c
   input and its output held, drew a negative internal power in the kit's Liberty, which the flow's
   power read refused as a broken report; it now takes a negative internal part when the
   instance's total is positive.
+* **Bench's driven votes spoiled after the case.** With one vote a trial the logic bench drives
+  random values between the votes, and the block that spoils each driven value 700 ns after its
+  edge still ran once after the votes case had stopped driving, so the bare sequencer read a 1 in
+  the next case and 1,600 checks failed. The spoil now writes only while the bench still drives.
 * **Model's first vote unknown.** The first trim-yield study on the new search ended every tt
   and ss_cold sample with code and fine unknown. The model counted the preamp's settling from the
   moment the reference had started, so at tt it found the preamp settled 4.6 us after en_ref
